@@ -1,0 +1,68 @@
+# ==============================================================================
+# Makefile  Texalo netlists, map gate, loop and tests
+# ==============================================================================
+
+export PDK      ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS    := map_cell tgate comparator nonoverlap vb_ladder
+SCHEMS   := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS := $(SCHEMS:xschem/%.sch=build/netlist/%.spice)
+
+.PHONY: all setup netlist
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Python packages and xschem's folder
+# ------------------------------------------------------------------------------
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	mkdir -p $(HOME)/.xschem
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+
+# xschem finds the project's own symbols only from inside xschem/.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem --rcfile xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<)
+	@test -s $@
+
+build/netlist/vb_ladder.spice: xschem/tgate.sch xschem/tgate.sym
+
+# ------------------------------------------------------------------------------
+# Map gate
+# ------------------------------------------------------------------------------
+
+.PHONY: gate
+gate: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
+	PYTHONPATH=python python3 -m texalo.mapgate --out build/gate
+
+# ------------------------------------------------------------------------------
+# Loop at typical, tests and sign-off
+# ------------------------------------------------------------------------------
+
+.PHONY: loop unit test signoff clean
+
+loop: setup netlist
+	signoff sim signoff/texalo.toml loop --corner tt
+
+unit: setup
+	PYTHONPATH=python python3 -m pytest -q -p no:cacheprovider tests
+
+signoff: netlist
+	signoff run signoff/texalo.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: setup netlist unit gate signoff
+
+clean:
+	rm -rf build

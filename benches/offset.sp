@@ -1,0 +1,69 @@
+Texalo slicer offset testbench
+* ==============================================================================
+* offset.sp  Slicer offset inside chaos_core, hold nodes floating
+* ==============================================================================
+
+.include $ROOT/spice/chaos_core.spice
+
+* ------------------------------------------------------------------------------
+* Supply, bias and phases
+* ------------------------------------------------------------------------------
+* Both switches stay open, so hold1 and vref_held float from their initial
+* values as they do while the loop slices. Only the strobe moves. The map and
+* bias settle after the start and kick the floating nodes, so the offset is
+* taken from the difference just before the strobe, not from the start.
+vsupply vdd 0 {vdd}
+rsel0   vdd sel0 1k
+rsel1   vdd sel1 1k
+rsel2   0   sel2 1k
+xbias   sel0 sel1 sel2 vb vdd 0 vb_ladder
+rph1    0   ph1  1k
+rph1b   vdd ph1b 1k
+rph2    0   ph2  1k
+rph2b   vdd ph2b 1k
+vstrobe strobe_source 0 pulse(0 {vdd} 10n 0.1n 0.1n 20n 100n)
+rstrobe strobe_source strobe 1k
+vref    vref_source 0 {vdd/2}
+rref    vref_source vref 1k
+
+xcore   ph1 ph1b ph2 ph2b strobe vb vref bit vdd 0 chaos_core
+cbit    bit 0 5f
+
+* ------------------------------------------------------------------------------
+* Differential start
+* ------------------------------------------------------------------------------
+.param difference=0
+* The kit's cap_cmim holds its charge behind a 55 mOhm series resistor, so
+* its inner node takes the same initial value.
+.ic v(xcore.hold1)={vdd/2+difference/2} v(xcore.vref_held)={vdd/2-difference/2}
++ v(xcore.xc1.1)={vdd/2+difference/2} v(xcore.xc3.1)={vdd/2-difference/2}
+.save v(bit) v(vdd) v(xcore.hold1) v(xcore.vref_held)
+
+* ------------------------------------------------------------------------------
+* Bisection of the threshold
+* ------------------------------------------------------------------------------
+.control
+let low = -0.3
+let high = 0.3
+let step = 0
+while step < 16
+  let middle = (low + high) / 2
+  alterparam difference = $&middle
+  reset
+  tran 0.05n 25n 0 0.2n uic
+  meas tran decision find v(bit) at=24n
+  meas tran before find v(xcore.hold1) at=9.9n
+  meas tran reference find v(xcore.vref_held) at=9.9n
+  let seen = before - reference
+  let level = v(vdd)[0] / 2
+  if decision > level
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset = 1000 * seen
+echo offset_mv = $&offset
+.endc
+.end

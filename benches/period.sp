@@ -1,0 +1,20 @@
+Texalo period testbench
+* ==============================================================================
+* period.sp  150 cycles of one mismatch sample
+* ==============================================================================
+
+.include $ROOT/benches/stimulus.spice
+
+* The kit's cap_cmim holds its charge behind a 55 mOhm series resistor, so
+* its inner node takes the same initial value.
+.ic v(xdut.xcore.hold1)={vdd/2} v(xdut.xcore.hold2)={vdd/2}
++ v(xdut.xcore.xc1.1)={vdd/2} v(xdut.xcore.xc2.1)={vdd/2}
+.save v(xdut.xcore.hold1) v(xdut.xcore.hold2) v(bit)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 15.1u 0 0.5n uic
+wrdata period.dat v(xdut.xcore.hold1) v(xdut.xcore.hold2) v(bit)
+.endc
+.end

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# post.py  Figures of the loop, startup and period testbenches
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from texalo import loop                      # noqa: E402
+from texalo.lyapunov import estimate         # noqa: E402
+from texalo.maptable import MapTable         # noqa: E402
+from texalo.period import smallest_period    # noqa: E402
+from texalo.records import DataError, Record  # noqa: E402
+
+WARMUP        = 20
+CYCLES        = 300
+PAIR_CHECK    = 0.150      # the loop settles to about 30 mV rms of the DC map
+PERIOD_MATCH  = 0.001
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def loop_figures(folder, vdd):
+    record = Record(folder / "loop.dat")
+    table = MapTable.load(folder / "map.dat")
+    hold1, hold2, bit = loop.samples(record, WARMUP, CYCLES)
+    result = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
+    show("bad_bits", loop.bad_bits(hold1[:-1], bit, vdd))
+    show("ones", int((bit > vdd / 2).sum()))
+    show("spread_mv", 1e3 * loop.spread(hold2))
+    for name in ("lyapunov", "lyapunov_sem", "residual_rms_mv", "residual_max_mv",
+                 "residual_bin_worst_mv"):
+        show(name, getattr(result, name))
+    show("decision_margin_ns", 1e9 * loop.decision_margin(record, WARMUP, CYCLES, vdd))
+
+
+def startup_figures(folder, vdd):
+    for start in ("zero", "supply"):
+        record = Record(folder / f"startup_{start}.dat")
+        hold1, hold2, bit = loop.samples(record, 10, 10)
+        show(f"spread_{start}_mv", 1e3 * loop.spread(hold2))
+        show(f"ones_{start}", int((bit > vdd / 2).sum()))
+
+
+def period_figures(folder, vdd):
+    record = Record(folder / "period.dat")
+    hold1, hold2, bit = loop.samples(record, 0, 150)
+    period = smallest_period(hold1[50:150], 8, tolerance=PERIOD_MATCH)
+    show("aperiodic", int(period == 0))
+    show("period", period)
+
+
+FIGURES = {"loop": loop_figures, "startup": startup_figures, "period": period_figures}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
+        sys.exit(f"usage: post.py {'|'.join(FIGURES)}")
+    try:
+        FIGURES[sys.argv[1]](Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except (DataError, KeyError, OSError) as error:
+        sys.exit(f"post.py {sys.argv[1]}: {error}")

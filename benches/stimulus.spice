@@ -1,0 +1,23 @@
+* ==============================================================================
+* stimulus.spice  Host drive of the whole circuit at select code 3
+* ==============================================================================
+
+.include $ROOT/spice/texalo.spice
+
+* ------------------------------------------------------------------------------
+* Supply, clock, reference and select code
+* ------------------------------------------------------------------------------
+vsupply vdd 0 {vdd}
+vclock  clock_source 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 49.9n 100n)
+rclock  clock_source clk 1k
+vref    vref_source 0 {vdd/2}
+rref    vref_source vref 1k
+rsel0   vdd sel0 1k
+rsel1   vdd sel1 1k
+rsel2   0   sel2 1k
+
+* ------------------------------------------------------------------------------
+* Device under test, bit loaded as a flip-flop input
+* ------------------------------------------------------------------------------
+xdut    clk sel0 sel1 sel2 vref bit vdd 0 texalo
+cbit    bit 0 5f

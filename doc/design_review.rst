@@ -1,0 +1,111 @@
+.. ============================================================================
+.. design_review.rst  Design review findings and their coverage
+.. ============================================================================
+
+=============================
+Texalo design review findings
+=============================
+
+The plan was reviewed before design work by reading and hand calculation.
+The table below keeps each finding with its failing case, severity, the fix
+taken or the reason for none, and the test or run that covers it. A covering
+run that belongs to a later stage is named as such. Findings R1 to R3 come
+from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A limiter near 3 uA lets M1 pull f(1.2 V) to about 30 mV, a superstable
+       two-point orbit from both starts.
+     - Blocking
+     - Three sizings of the specified cell failed (failure notes, section 1),
+       so M1 got a source resistor. The map gate runs at all codes and corners.
+     - ``make gate`` (passes at tt, codes 3 and 4), startup and loop benches.
+   * - DR2
+     - The strobe kicks a floating hold1 by 40 to 70 mV but not a driven vref.
+     - Blocking
+     - vref is sampled onto vref_held by a third switch and capacitor with a
+       dummy map input, so the kick is common mode.
+     - Loop bench (function rows), offset bench with both nodes floating.
+   * - DR3
+     - An NMOS pair at a 0.54 V common mode decides too slowly at ss_cold.
+     - Blocking at ss_cold
+     - NMOS pair sized for the common mode (W/L 4). The quick comparator bench
+       gives 0.93 ns to the output at ss_cold for 30 mV.
+     - Loop bench prints the time from decision to ph2 rising at each corner.
+   * - DR4
+     - An exponent of 0.1 to 0.2 sits among periodic windows.
+     - Blocking for the period row
+     - The gate asks 0.45 nat/cycle for the worst of 50 starts. The loop bench
+       prints the block standard error.
+     - Period bench (10 samples), loop bench. The offset-table check of the
+       model is stage 3 work.
+   * - DR5
+     - A noisy model compared with a noiseless transient misses 0.1.
+     - Blocking for model agreement
+     - The agreement row will use a noise-free model run. The loop bench
+       prints the residual in 100 mV bins.
+     - Model bench, stage 3 work, not built.
+   * - DR6
+     - A ratiometric vb collapses the PMOS overdrive at ss_cold.
+     - Threatens power
+     - The ladder hangs from a diode matched in length to M2 and M4. The taps
+       sit near 50 mV, so M2 and M4 run with about 0.7 V of overdrive.
+     - Power bench at tt. Operating points at the other corners are stage 2
+       work.
+   * - DR7
+     - The hold load was underestimated and the steep branch settles slowly.
+     - Degrades settling
+     - Cell currents were raised until the limiter peak reached 3.1 uA. The
+       loop still misses the DC map by about 26 mV rms (open).
+     - Loop bench residual figures.
+   * - DR8
+     - A models configuration never judges DRC or LVS of the drawn core.
+     - Blocks drawn-block checks
+     - A second configuration of kind analog arrives with the layout.
+     - Stage 2 work, not built.
+   * - DR9
+     - A false-alarm rate of 2^-20 latches the alarm within seconds.
+     - Defeats the alarm
+     - 2^-40 for both health tests.
+     - Health bench, stage 3 work, not built.
+   * - DR10
+     - The offset budget used a device's mismatch for a pair.
+     - Minor
+     - Input devices of 1.0 um2 (the 1.5 um2 pair would load each hold node
+       with 18 fF). The quick bench estimates 6.9 mV sigma over 60 samples.
+     - Offset bench, 30 samples at each corner.
+   * - DR11
+     - A float tent orbit collapses and independent draws fail the pair check.
+     - Minor
+     - An exact integer orbit, wide enough for every step, with the pair
+       check on.
+     - Estimator unit tests.
+   * - R1
+     - Equal maps can lock hold1 into one band, giving only ones from a
+       supply start while every row passes.
+     - Blocking
+     - The gate judges every start alone and needs both bit values from each.
+       The third-iterate condition is printed but not gated, because the
+       limiter bend makes the map non-unimodal (failure notes, section 4).
+     - ``make gate``, startup bench prints the ones from each start.
+   * - R2
+     - The map cannot reach 400 mV of spread at ss_cold, and the gate ran at tt
+       only.
+     - Blocking at ss_cold
+     - The gate runs at all three corners with one code. M3's body is tied to
+       its source. ss_cold still fails the gate (open).
+     - ``make gate``, listed in the pending file.
+   * - R3
+     - Sizing M4 for M1's full-input current breaks the 3 uA cap unseen.
+     - Specification breach
+     - The gate prints M4's peak current and needs 3.6 uA or less at tt. R1
+       holds M1's full-input current within what M2 and M4 supply.
+     - ``make gate`` (3.14 uA at code 3).

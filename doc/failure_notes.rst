@@ -1,0 +1,104 @@
+.. ============================================================================
+.. failure_notes.rst  Design failures, their causes and fixes
+.. ============================================================================
+
+=====================
+Texalo design failures
+=====================
+
+Each note gives what failed, the cause found, and the fix. Sizes are W/L in um.
+Map figures come from DC sweeps of map_cell at tt iterated from 50 starts, as
+the map gate does (``make gate``), unless a note says otherwise.
+
+1. Map cell as specified
+========================
+
+The cell as specified (M1 common source, M2 load and M4 limiter at vb, M3
+follower) was sized three times along the levers of the plan. All three are
+recorded here because the fallback was applied after them.
+
+The following table lists the attempts.
+
+======== ====================================================== ==========================================================
+Attempt  Sizes                                                   Result at tt
+======== ====================================================== ==========================================================
+1        M1 0.3/0.13, M2 0.3/0.5, M3 4/0.13, M4 0.3/1,           f(vdd) = 7 mV at vb 0.6 V. M1 sinks over 300 uA at full
+         vb swept 0.5 to 0.7 V                                   input against 2.7 uA from M2 and M4, so {1.2 V, 7 mV} is a
+                                                                 superstable two-point orbit at every vb. No chaos.
+2        M1 0.15/1.0, M2 0.3/2 (triode at low vb), M3 4/0.13,    f(vdd) = 52 mV at vb 0.4 V, the same trap. The long M1
+         M4 0.3/4, vb swept 0.3 to 0.6 V                         is square-law, and its full-input current is several times
+                                                                 its vertex current.
+3        Best of 120 random sizings of the specified cell        Chaotic at one vb only (0.48 V: exponent 0.46 nat/cycle,
+         (M1 0.22/1.7, M2 0.88/2.3, M3 1.55/0.13 with body at    spread 860 mV), periodic at 0.44 and 0.52 V. M4 carries
+         source, M4 0.69/0.26)                                   12.7 uA there, four times the crossbar cap, and the window
+                                                                 is far narrower than one tap.
+======== ====================================================== ==========================================================
+
+Cause: M1's current at full input is several times its vertex current for
+any gate-driven common-source device, so either M4 must carry the excess
+(breaking the 3 uA cap) or the map bends down into the trap described in the
+design review.
+
+Fix: the fallback of the plan, a resistor in M1's source. R1 (rhigh,
+93 kOhm) makes M1's current nearly linear in its input and cuts its
+full-input current to what M2 and a 3.1 uA M4 supply. The reason is also
+written beside R1 in the schematic. With M1 1.8/0.15, R1 0.5/31.5, M2 0.26/4.4,
+M3 4.2/0.14 (body at its source) and M4 0.47/4.4, codes 3 and 4 pass the map
+gate at tt (code 3: 0.578 nat/cycle for the worst start, 661 mV spread, M4 peak
+3.14 uA).
+
+2. Vertex and settling trade
+============================
+
+The first passing sizings from the random search of the fallback cell drew
+0.3 to 0.5 uA at the vertex. A transient of the two cells in a loop (scratch
+deck, 100 cycles at tt) then missed the DC map by tens of millivolts, because
+the output resistance on the falling branch is the map slope divided by M1's
+transconductance, and the hold node needs slope times 50 fF divided by that
+transconductance to settle.
+
+Cause: settling time equals slope times hold load over M1's transconductance,
+while the M4 cap bounds that transconductance over the rising branch.
+
+Fix: M1, R1, M2 and M4 were scaled by 1.3 together, which keeps the map shape
+and raises the limiter peak to 3.14 uA, the most that still counts as near
+3 uA. The loop still misses the DC map by about 26 mV rms (loop bench, tt),
+above the 10 mV budget. This stays open and is listed in the pending file.
+
+3. Map gate at the other corners
+================================
+
+The same sizes fail the gate at ss_cold for every code: the vertex output
+(0.33 to 0.38 V) falls below M1's turn-on, the orbit meets the flat top and
+every start is periodic. At ff_hot only code 5 passes. One common code for all
+three corners is not reached. The start-up and chaos rows at those corners are
+pending. The follower drop is already reduced by tying M3's body to its source,
+so the next lever is the vertex height against the supply at ss_cold.
+
+4. Band-split condition and the limiter bend
+============================================
+
+The third iterate of the vertex lies below the fixed point at code 3 (by
+48 mV), which for a map with one vertex means the orbit splits into two bands.
+The limiter bends this map down above 1.0 V, inside the orbit, so the orbit
+still visits both sides of mid-supply from every start (29 % ones for the worst
+start). The gate therefore judges the band split directly, from the bit values
+of every start alone, and prints the third-iterate margin for reference.
+
+5. Initial conditions on the hold capacitors
+============================================
+
+The first start-up and offset runs ignored their initial conditions. The kit's
+cap_cmim holds its charge on an inner node behind a 55 mOhm resistor, so an
+initial condition on the port alone was pulled back to 0 V at the first time
+point. The benches now set the inner node as well.
+
+6. Netlisting the select tree
+=============================
+
+vb_ladder first netlisted with an empty tgate subcircuit, because xschem
+resolves the project's own symbols only from inside the xschem folder and the
+tgate schematic was missing at the time. The select tree then floated and vb
+rose to 0.89 V, which put both map cells into the two-point trap. The Makefile
+now runs xschem from inside the folder and remakes vb_ladder when tgate
+changes.

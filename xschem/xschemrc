@@ -1,0 +1,6 @@
+# ==============================================================================
+# xschemrc  Kit symbols and the project's own cells
+# ==============================================================================
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[pwd]

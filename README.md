@@ -1,0 +1,55 @@
+# Texalo
+
+Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with an M2 PMOS load at vb, in parallel with a wide M3 source follower whose drain is fed through an M4 PMOS limiter at the same vb, which caps the crossbar current near 3 uA. M1 carries a source resistor, so that its current stays within what M2 and M4 supply. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a diode-referenced rhigh ladder with three select pins sets vb.
+
+## 1. Block diagram
+
+```
+                      vb  (vb_ladder, sel[2:0])
+                       |                         |
+  hold1  +----------+  |  out1          hold2  +----------+  out2
+ ---+--->|  map I   |--+--o S1 o---+---------->|  map II  |--o S2 o---+
+    |    +----------+     (ph1)    |           +----------+   (ph2)   |
+    |                            C2 25 fF                             |
+    +--- C1 25 fF ----------------------------------------------------+
+    |
+    +---> comparator inp
+                 inn <--- vref_held (S3 on ph2, C3 25 fF, dummy map input) <--- vref
+                 clk <--- strobe (nonoverlap)      out ---> bit
+```
+
+The following table lists the blocks.
+
+| Block | Source | Ports |
+|---|---|---|
+| map_cell | xschem/map_cell.sch | vin vout vb vdd vss |
+| tgate | xschem/tgate.sch | a b en enb vdd vss |
+| comparator | xschem/comparator.sch | inp inn clk out vdd vss |
+| nonoverlap | xschem/nonoverlap.sch | clk ph1 ph1b ph2 ph2b strobe vdd vss |
+| vb_ladder | xschem/vb_ladder.sch | sel0 sel1 sel2 vb vdd vss |
+| chaos_core | spice/chaos_core.spice | ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss |
+| texalo | spice/texalo.spice | clk sel0 sel1 sel2 vref bit vdd vss |
+
+The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0).
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs the `signoff` command, which is its sign-off. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, python3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+The main job runs the whole loop at typical and prints the exponent, the spread and the bits:
+
+    make loop
+
+The tests build the netlists, run the unit tests and the map gate, and run `signoff run` on every configuration:
+
+    make test
+
+`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints.
+
+## 4. Documents
+
+The design failures met so far, with their causes and fixes, are in `doc/failure_notes.rst`. The design review findings and the run that covers each are in `doc/design_review.rst`.

@@ -25,6 +25,8 @@ vstrobe strobe_source 0 pulse(0 {vdd} 10n 0.1n 0.1n 20n 100n)
 rstrobe strobe_source strobe 1k
 vref    vref_source 0 {vdd/2}
 rref    vref_source vref 1k
+cvref   vref 0 100f
+cstrobe strobe 0 20f
 
 xcore   ph1 ph1b ph2 ph2b strobe vb vref bit vdd 0 chaos_core
 cbit    bit 0 5f

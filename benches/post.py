@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from texalo import loop                      # noqa: E402
 from texalo.lyapunov import estimate         # noqa: E402
-from texalo.maptable import MapTable         # noqa: E402
 from texalo.period import smallest_period    # noqa: E402
 from texalo.records import DataError, Record  # noqa: E402
 
@@ -27,7 +26,7 @@ def show(name, value):
 
 def loop_figures(folder, vdd):
     record = Record(folder / "loop.dat")
-    table = MapTable.load(folder / "map.dat")
+    table = loop.ramp_map(record)
     hold1, hold2, bit = loop.samples(record, WARMUP, CYCLES)
     result = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
     show("bad_bits", loop.bad_bits(hold1[:-1], bit, vdd))

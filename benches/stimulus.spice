@@ -16,6 +16,13 @@ rsel0   vdd sel0 1k
 rsel1   vdd sel1 1k
 rsel2   0   sel2 1k
 
+* Pin and wire capacitance of the host's drive
+cclock  clk  0 20f
+cvref   vref 0 100f
+csel0   sel0 0 20f
+csel1   sel1 0 20f
+csel2   sel2 0 20f
+
 * ------------------------------------------------------------------------------
 * Device under test, bit loaded as a flip-flop input
 * ------------------------------------------------------------------------------

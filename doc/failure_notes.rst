@@ -102,3 +102,19 @@ tgate schematic was missing at the time. The select tree then floated and vb
 rose to 0.89 V, which put both map cells into the two-point trap. The Makefile
 now runs xschem from inside the folder and remakes vb_ladder when tgate
 changes.
+
+7. Simulator tolerance and integration method
+=============================================
+
+At reltol 1e-3 the loop bench ran about twice as fast, but gave 92 bad bits at
+tt: the slicer read 1 while hold1 lay 50 to 200 mV below vref. The same bench
+at reltol 1e-4 gave none (that earlier run also started both hold nodes from
+0 V rather than mid-supply, so the two changes are not separated). Several runs
+at both tolerances with Gear integration stopped with "timestep too small" at
+the bench's driven nodes (clk, vref, sel0), at different cycles for different
+corners and mismatch samples. The same period run that stopped at 4.27 us with
+Gear ran through with trapezoidal integration, with a 1e12 Ohm shunt on every
+node, or with 0.3 ns clock edges.
+
+Fix: every bench runs at reltol 1e-4 with trapezoidal integration. The cause
+of the stops inside the kit's models was not found.

@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from texalo.maptable import MapTable
 from texalo.records import DataError, Record, hold_samples
 
 # ------------------------------------------------------------------------------
@@ -21,6 +22,16 @@ BIT   = "v(bit)"
 
 SLICE_MARGIN = 0.030       # bits closer to vref than this are not judged
 MINORITY     = 30          # fewer of either bit value fails every bit
+
+
+def ramp_map(record, step=1e-3):
+    """Map table on a regular grid from the slowly ramped map copy."""
+    sweep = record.sample("v(sweep)", record.time)
+    output = record.sample("v(map_out)", record.time)
+    if np.any(np.diff(sweep) < 0) or sweep[-1] - sweep[0] < 0.5:
+        raise DataError(f"{record.path}: map ramp does not rise steadily")
+    grid = np.arange(sweep[0], sweep[-1], step)
+    return MapTable(grid, np.interp(grid, sweep, output), name=f"{record.path} ramp")
 
 
 def cycle_start(cycle):
@@ -80,7 +91,7 @@ def decision_margin(record, first, count, vdd):
         after = ph2[(ph2 > begin) & (ph2 < end)]
         if len(rise) != 1 or len(after) != 1:
             raise DataError(f"cycle {cycle}: {len(rise)} strobe and {len(after)} ph2 edges")
-        window = (record.time > rise[0]) & (split > vdd / 2)
+        window = (record.time > rise[0]) & (record.time < end) & (split > vdd / 2)
         if not np.any(window):
             raise DataError(f"cycle {cycle}: slicer never decided")
         margins.append(after[0] - record.time[np.argmax(window)])

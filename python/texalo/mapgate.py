@@ -161,7 +161,11 @@ def main(argv=None):
             tables, peaks = sweep(args.root.resolve(), corner, args.out / corner["name"])
             passing[corner["name"]] = set()
             for code, (table, peak) in enumerate(zip(tables, peaks)):
-                r = judge(table, code, corner["vdd"], corner["name"], peak)
+                try:
+                    r = judge(table, code, corner["vdd"], corner["name"], peak)
+                except DataError as error:
+                    lines.append(f"{corner['name']:8s} code {code}  fail ({error})")
+                    continue
                 if r.passed:
                     passing[corner["name"]].add(code)
                 lines.append(f"{corner['name']:8s} code {code}  lyapunov {r.lyapunov:6.3f}  "

@@ -34,7 +34,22 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0).
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/texalo.toml` on the schematic netlists with estimated wire loads (no layout is extracted yet), run on this commit's sources. Rows not met are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, bad bits of 300 | 0 | 0 | | | met |
+| function, bad bits of 300 | 0 | 0 | 300 | 300 | open |
+| lyapunov (nat/cycle) | 0.05 or more | 0.555 | -0.053 | 0.189 | open |
+| spread of out_1 (mV) | 400 or more | 429 | 58 | 511 | open |
+| aperiodic, share of 10 samples at tt | 0.9 or more | 8 of 8 run | | | open, 2 runs stopped |
+| startup_zero (mV) | 100 or more | 425 | 63 | 128 | open |
+| startup_supply (mV) | 100 or more | 206 | 26 | 509 | open |
+| offset sigma, 30 samples (mV) | 15 or less | 5.5 (29 run) | 5.1 | 6.0 | open, 1 run stopped |
+| power (uW) | 30 or less | 11.0 | | | met |
+| model_lyapunov, min_entropy, health rows | | | | | not built |
+
+The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 43 ones in 300 bits, a residual against the DC map of 25 mV rms (90 mV at worst, 74 mV in the worst 100 mV bin), and 1.20 ns from the slicer's decision to ph2 rising. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
 
 ## 3. Use
 

@@ -16,7 +16,7 @@ from texalo.records import DataError, Record  # noqa: E402
 
 WARMUP        = 20
 CYCLES        = 300
-PAIR_CHECK    = 0.150      # the loop settles to about 30 mV rms of the DC map
+PAIR_CHECK    = 0.150      # the loop misses the DC map by up to 90 mV at tt
 PERIOD_MATCH  = 0.001
 
 

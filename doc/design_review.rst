@@ -64,7 +64,7 @@ from a second reading of the plan.
      - The hold load was underestimated and the steep branch settles slowly.
      - Degrades settling
      - Cell currents were raised until the limiter peak reached 3.1 uA. The
-       loop still misses the DC map by about 26 mV rms (open).
+       loop still misses the DC map by 25 mV rms at tt (loop bench, open).
      - Loop bench residual figures.
    * - DR8
      - A models configuration never judges DRC or LVS of the drawn core.
@@ -80,7 +80,8 @@ from a second reading of the plan.
      - The offset budget used a device's mismatch for a pair.
      - Minor
      - Input devices of 1.0 um2 (the 1.5 um2 pair would load each hold node
-       with 18 fF). The quick bench estimates 6.9 mV sigma over 60 samples.
+       with 18 fF). The offset bench gives 5.5, 5.1 and 6.0 mV sigma at tt,
+       ss_cold and ff_hot (sign-off run, one tt sample stopped in ngspice).
      - Offset bench, 30 samples at each corner.
    * - DR11
      - A float tent orbit collapses and independent draws fail the pair check.

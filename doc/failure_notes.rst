@@ -70,8 +70,11 @@ sign-off run), above the 10 mV budget. This stays open and is listed in the pend
 
 The same sizes fail the gate at ss_cold for every code: the vertex output
 (0.33 to 0.38 V) falls below M1's turn-on, the orbit meets the flat top and
-every start is periodic. At ff_hot only code 5 passes. One common code for all
-three corners is not reached. The start-up and chaos rows at those corners are
+every start is periodic. At ff_hot codes 1, 3 and 5 pass (map gate in the
+clean-clone CI run). One common code for all three corners is not reached.
+Code 3 passes the gate at ff_hot, yet the loop bench there gives 2 ones in 300
+bits against 22 % ones for the gate's worst start; the cause of that gap between
+the loop and the DC map at ff_hot is not found yet. The start-up and chaos rows at those corners are
 pending. The follower drop is already reduced by tying M3's body to its source,
 so the next lever is the vertex height against the supply at ss_cold.
 

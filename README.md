@@ -49,7 +49,7 @@ The figures below come from `signoff run signoff/texalo.toml` on the schematic n
 | power (uW) | 30 or less | 11.0 | | | met |
 | model_lyapunov, min_entropy, health rows | | | | | not built |
 
-The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 43 ones in 300 bits, a residual against the DC map of 25 mV rms (90 mV at worst, 74 mV in the worst 100 mV bin), and 1.20 ns from the slicer's decision to ph2 rising. That bench (`signoff sim signoff/texalo.toml loop --corner tt`, 320 cycles with the map ramp, one ngspice thread) took 1008 s of CPU time. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
+The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 43 ones in 300 bits, a residual against the DC map of 25 mV rms (90 mV at worst, 74 mV in the worst 100 mV bin), and 1.20 ns from the slicer's decision to ph2 rising. That bench (`signoff sim signoff/texalo.toml loop --corner tt`, 320 cycles with the map ramp, one ngspice thread) took 1008 s of CPU time. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold, and codes 1, 3 and 5 pass at ff_hot (map gate in the clean-clone CI run). At ff_hot the loop bench gives only 2 ones in 300 bits at code 3, which the gate does not predict; that is open. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
 
 ## 3. Use
 

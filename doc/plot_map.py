@@ -2,6 +2,9 @@
 # ==============================================================================
 # plot_map.py  Map curves of the map gate at every corner
 # ==============================================================================
+# Generates doc/map_code3.png from the sweeps that `make gate` leaves in
+# build/gate. Needs matplotlib, which only this generator imports; run it
+# from the project's root after `make gate`.
 
 import sys
 from pathlib import Path

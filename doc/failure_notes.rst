@@ -120,4 +120,7 @@ Gear ran through with trapezoidal integration, with a 1e12 Ohm shunt on every
 node, or with 0.3 ns clock edges.
 
 Fix: every bench runs at reltol 1e-4 with trapezoidal integration. The cause
-of the stops inside the kit's models was not found.
+of the stops inside the kit's models was not found. Three runs of the clean-clone CI
+sign-off still stop this way with trapezoidal integration (period samples 4
+and 9 at tt, at node clk; offset sample 14 at tt, at node sel0). They stay open
+and are listed in the pending file.

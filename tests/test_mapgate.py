@@ -78,7 +78,7 @@ def test_chaotic_table_passes():
     assert (result.vertex, result.vertex_output, result.top) == pytest.approx((0.6, 0.1, 1.0))
     # f(f(f(0.6))) = 0.82, fixed point 0.4214 lies nearest to the 0.42 grid point
     assert result.band_margin == pytest.approx(0.40)
-    assert mapgate.MIN_SPREAD_TT < result.spread <= 0.9
+    assert mapgate.MIN_SPREAD < result.spread <= 0.9
     assert result.periodic == 0
     # 0 -> 1.18 -> 1.144 -> 1.079 -> 0.963, so hold1 enters at cycle 2
     assert result.entry == 2
@@ -97,11 +97,11 @@ def test_fixed_point_table_fails():
 
 
 def test_band_split_fails_on_bit_share():
-    # Low band [0.05, 0.55] maps onto the high band [0.65, 1.15] and back, so
+    # Low band [0.02, 0.57] maps onto the high band [0.63, 1.18] and back, so
     # hold1, read every second step, stays on one side of vdd/2. The fixed
-    # point 0.583 between the bands repels with slope -2.
-    split = table((0.0, 1.17), (0.05, 1.15), (0.55, 0.65), (0.65, 0.45), (0.8, 0.05),
-                  (1.0, 0.55), (1.15, 0.05), (1.2, 0.1))
+    # point near 0.59 between the bands repels with slope -2.67.
+    split = table((0.0, 1.19), (0.02, 1.18), (0.57, 0.63), (0.63, 0.47), (0.78, 0.02),
+                  (0.98, 0.57), (1.18, 0.02), (1.2, 0.05))
     result = judge(split, 0, VDD, "ff_hot", 3.0e-6)
     assert result.bit_share == 0.0
     assert result.lyapunov >= mapgate.MIN_LYAPUNOV
@@ -134,30 +134,33 @@ def test_slow_entry_fails_alone():
     assert result.entry == 12
     assert result.lyapunov == pytest.approx(2 * math.log(1.8), rel=1e-9)
     assert result.periodic == 0
-    assert result.spread >= mapgate.MIN_SPREAD_TT
+    assert result.spread >= mapgate.MIN_SPREAD
     assert result.bit_share >= mapgate.MIN_BIT_SHARE
     assert not result.passed
 
 
 def test_weak_stretch_fails_alone():
-    # The 0.4 slope between 0.8 and 1.1 V undoes most of the stretch elsewhere.
-    weak = table((0.0, 1.15), (0.1, 1.1), (0.6, 0.1), (0.8, 0.5), (1.1, 0.62), (1.2, 1.1))
+    # The 0.37 slope between 0.8 and 1.1 V undoes most of the stretch elsewhere.
+    weak = table((0.0, 1.15), (0.1, 1.1), (0.6, 0.1), (0.8, 0.5), (1.1, 0.61), (1.2, 1.1))
     result = judge(weak, 0, VDD, "tt", 3.0e-6)
     assert 0.0 < result.lyapunov < mapgate.MIN_LYAPUNOV
     assert result.periodic == 0
-    assert result.spread >= mapgate.MIN_SPREAD_TT
+    assert result.spread >= mapgate.MIN_SPREAD
     assert result.entry <= mapgate.ENTRY_CYCLES
     assert result.bit_share >= mapgate.MIN_BIT_SHARE
     assert not result.passed
 
 
-@pytest.mark.parametrize("corner, passed", [("tt", False), ("ss_cold", True)])
-def test_spread_limit_by_corner(corner, passed):
-    # Slope 1.8 on [0.32, 0.824] V, so out_1 moves less than 0.504 V
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_spread_limit_at_every_corner(corner):
+    # Slope 1.8 on [0.32, 0.824] V, so out_1 moves just under 0.5 V
     narrow = table((0.0, 1.1), (0.2, 1.04), (0.6, 0.32), (0.9, 0.86), (1.2, 0.45))
     result = judge(narrow, 0, VDD, corner, 3.0e-6)
-    assert mapgate.MIN_SPREAD < result.spread < 0.504
-    assert result.passed == passed
+    assert 0.49 < result.spread < mapgate.MIN_SPREAD
+    assert result.lyapunov >= mapgate.MIN_LYAPUNOV
+    assert result.periodic == 0
+    assert result.bit_share >= mapgate.MIN_BIT_SHARE
+    assert not result.passed
 
 
 @pytest.mark.parametrize("points, lyapunov", [
@@ -192,3 +195,57 @@ def test_limiter_peak_gated_at_tt_only(corner, peak, passed):
     result = judge(CHAOS, 0, VDD, corner, peak)
     assert result.passed == passed
     assert result.limiter_peak == peak
+
+
+# ------------------------------------------------------------------------------
+# Verdict over corners, neighbours and mismatch
+# ------------------------------------------------------------------------------
+
+ALL_PASS = [True] * len(mapgate.MISMATCH_SEEDS)
+
+
+def test_verdict_passes_with_one_neighbour_everywhere():
+    passing = {"tt": {2, 3}, "ss_cold": {3, 4}, "ff_hot": {2, 3, 4}}
+    passed, lines = mapgate.verdict(passing, ALL_PASS, default=3)
+    assert passed
+    assert lines[-1] == "map gate: pass"
+
+
+@pytest.mark.parametrize("passing", [
+    {"tt": {3}, "ss_cold": {3, 4}, "ff_hot": {2, 3}},       # no neighbour at tt
+    {"tt": {2, 3}, "ss_cold": {3, 4}, "ff_hot": {2, 4}},    # default fails at ff_hot
+    {"tt": {2, 3}, "ss_cold": {3, 5}, "ff_hot": {2, 3}},    # 5 is no neighbour of 3
+])
+def test_verdict_needs_default_and_neighbour_at_every_corner(passing):
+    passed, lines = mapgate.verdict(passing, ALL_PASS, default=3)
+    assert not passed
+    assert lines[-1] == "map gate: fail"
+
+
+@pytest.mark.parametrize("failures, passed", [(0, True), (1, True), (2, False)])
+def test_verdict_mismatch_count(failures, passed):
+    samples = [False] * failures + [True] * (len(mapgate.MISMATCH_SEEDS) - failures)
+    passing = {"tt": {3, 4}}
+    assert mapgate.verdict(passing, samples, default=3)[0] == passed
+    assert mapgate.verdict(passing, samples[::-1], default=3)[0] == passed
+
+
+def test_verdict_short_mismatch_run_fails():
+    passing = {"tt": {3, 4}}
+    assert not mapgate.verdict(passing, ALL_PASS[:-1], default=3)[0]
+
+
+@pytest.mark.parametrize("default, neighbour", [(0, 1), (7, 6)])
+def test_verdict_edge_codes_have_one_neighbour(default, neighbour):
+    passing = {"tt": {default, neighbour}}
+    assert mapgate.verdict(passing, ALL_PASS, default=default)[0]
+    assert not mapgate.verdict({"tt": {default}}, ALL_PASS, default=default)[0]
+
+
+def test_mismatch_header_names_seed_and_mismatch_libraries():
+    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    header = mapgate.corner_header(corner, seed=7)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in header
+    assert ".lib cornerRES.lib res_typ_mismatch" in header
+    assert ".option seed=7" in header
+    assert "mismatch" not in mapgate.corner_header(corner)

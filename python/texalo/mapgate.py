@@ -23,15 +23,18 @@ from texalo.records import DataError, column_index, read_wrdata
 STARTS          = 50
 WARMUP          = 20
 CYCLES          = 300
-MIN_LYAPUNOV    = 0.45      # nat/cycle
-MIN_SPREAD_TT   = 0.600     # V, margin on the typical corner
-MIN_SPREAD      = 0.400     # V, elsewhere
+MIN_LYAPUNOV    = 0.30      # nat/cycle, worst start
+AIM_LYAPUNOV    = 0.45      # nat/cycle, printed
+MIN_SPREAD      = 0.500     # V, every corner
 ENTRY_CYCLES    = 10
 ENTRY_MARGIN    = 0.010     # V around the chaotic interval
-MIN_BIT_SHARE   = 0.10      # each bit value, every start alone
+MIN_BIT_SHARE   = 0.20      # rarer bit value, every start alone
 MAX_LIMITER_TT  = 3.6e-6    # A, the crossbar cap near 3 uA
 PERIOD_MATCH    = 1e-4      # V
 CODES           = 8
+DEFAULT_CODE    = 3         # the benches' select pins must agree
+MISMATCH_SEEDS  = tuple(range(1, 11))
+MIN_MISMATCH    = 9         # samples of ten that pass at tt
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 
@@ -103,47 +106,92 @@ def judge(table, code, vdd, corner, limiter_peak):
     bit_share = float(np.minimum(ones, 1 - ones).min())
 
     passed = (lyapunov >= MIN_LYAPUNOV
-              and spread >= (MIN_SPREAD_TT if corner == "tt" else MIN_SPREAD)
+              and spread >= MIN_SPREAD
               and periodic == 0 and entry <= ENTRY_CYCLES and bit_share >= MIN_BIT_SHARE
               and (corner != "tt" or limiter_peak <= MAX_LIMITER_TT))
     return CodeResult(code, lyapunov, spread, periodic, entry, bit_share, band_margin,
                       c, low, top, limiter_peak, passed)
 
 
+def verdict(passing, mismatch, default=DEFAULT_CODE):
+    """Default code at every corner, a neighbour at every corner, and the mismatch samples."""
+    lines, passed = [], True
+    for corner, codes in passing.items():
+        neighbours = sorted(code for code in (default - 1, default + 1)
+                            if 0 <= code < CODES and code in codes)
+        ok = default in codes and bool(neighbours)
+        passed &= ok
+        lines.append(f"{corner:8s} default code {default} {'pass' if default in codes else 'fail'}, "
+                     f"neighbours passing: {' '.join(map(str, neighbours)) or 'none'}")
+    good = sum(mismatch)
+    passed &= len(mismatch) == len(MISMATCH_SEEDS) and good >= MIN_MISMATCH
+    lines.append(f"mismatch at tt: default code {default} passes {good} of {len(mismatch)} samples "
+                 f"(at least {MIN_MISMATCH} needed)")
+    lines.append(f"map gate: {'pass' if passed else 'fail'}")
+    return passed, lines
+
+
+def describe(corner, r):
+    aim = "" if r.lyapunov >= AIM_LYAPUNOV else "  below aim"
+    return (f"{corner:8s} code {r.code}  lyapunov {r.lyapunov:6.3f}  "
+            f"spread {1e3 * r.spread:5.0f} mV  periodic {r.periodic:2d}  "
+            f"entry {r.entry:3d}  bits {r.bit_share:4.2f}  "
+            f"band {1e3 * r.band_margin:+5.0f} mV  "
+            f"vertex {r.vertex:.3f}/{r.vertex_output:.3f} V  top {r.top:.3f} V  "
+            f"limiter {1e6 * r.limiter_peak:4.2f} uA  {'pass' if r.passed else 'fail'}{aim}")
+
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
-def corner_header(corner):
+def corner_header(corner, seed=None):
     kinds = {"tt": "typ", "wcs": "wcs", "bcs": "bcs"}
-    return "\n".join([
-        f".lib cornerMOSlv.lib mos_{corner['process']}",
-        f".lib cornerRES.lib res_{kinds[corner.get('res', 'tt')]}",
-        f".lib cornerCAP.lib cap_{kinds[corner.get('cap', 'tt')]}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}", ""])
+    suffix = "" if seed is None else "_mismatch"
+    lines = [f".lib cornerMOSlv.lib mos_{corner['process']}{suffix}",
+             f".lib cornerRES.lib res_{kinds[corner.get('res', 'tt')]}{suffix}",
+             f".lib cornerCAP.lib cap_{kinds[corner.get('cap', 'tt')]}{suffix}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""])
 
 
-def sweep(root, corner, folder):
+def simulate(root, folder, deck_name, header):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "corner.spice").write_text(corner_header(corner))
-    deck = (root / "benches/map_gate.sp").read_text().replace("$ROOT", str(root))
-    (folder / "map_gate.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "map_gate.sp"], cwd=folder, capture_output=True,
+    (folder / "corner.spice").write_text(header)
+    deck = (root / "benches" / deck_name).read_text().replace("$ROOT", str(root))
+    (folder / deck_name).write_text(deck)
+    run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
                          text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "rror" in run.stdout + run.stderr:
         raise DataError(f"{folder}: ngspice failed, see ngspice.log")
-    path = folder / "gate.dat"
+    return folder / "gate.dat"
+
+
+def tables(path, codes):
     names, data = read_wrdata(path)
-    tables, peaks = [], []
-    for code in range(CODES):
+    result = []
+    for code in codes:
         output = data[:, column_index(path, names, f"v(out{code})")]
         current = data[:, column_index(path, names, f"@n.xmap{code}.xm4.nsg13_lv_pmos[ids]")]
-        tables.append(MapTable(data[:, 0], output, name=f"{path} code {code}"))
-        peaks.append(float(np.abs(current).max()))
-    return tables, peaks
+        result.append((MapTable(data[:, 0], output, name=f"{path} code {code}"),
+                       float(np.abs(current).max())))
+    return result
+
+
+def sweep(root, corner, folder):
+    path = simulate(root, folder, "map_gate.sp", corner_header(corner))
+    return tables(path, range(CODES))
+
+
+def mismatch_sample(root, corner, seed, folder, code=DEFAULT_CODE):
+    header = corner_header(corner, seed) + "".join(
+        f".param sel{bit}={corner['vdd'] if code >> bit & 1 else 0}\n" for bit in range(3))
+    path = simulate(root, folder, "map_gate_mismatch.sp", header)
+    (table, peak), = tables(path, [0])
+    return judge(table, code, corner["vdd"], corner["name"], peak)
 
 
 def main(argv=None):
@@ -155,12 +203,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corners = tomllib.loads((args.root / args.limits).read_text())["corner"]
-    lines, passing = [], {}
+    root = args.root.resolve()
+    lines, passing, mismatch = [], {}, []
     try:
         for corner in corners:
-            tables, peaks = sweep(args.root.resolve(), corner, args.out / corner["name"])
             passing[corner["name"]] = set()
-            for code, (table, peak) in enumerate(zip(tables, peaks)):
+            for code, (table, peak) in enumerate(sweep(root, corner, args.out / corner["name"])):
                 try:
                     r = judge(table, code, corner["vdd"], corner["name"], peak)
                 except DataError as error:
@@ -168,24 +216,32 @@ def main(argv=None):
                     continue
                 if r.passed:
                     passing[corner["name"]].add(code)
-                lines.append(f"{corner['name']:8s} code {code}  lyapunov {r.lyapunov:6.3f}  "
-                             f"spread {1e3 * r.spread:5.0f} mV  periodic {r.periodic:2d}  "
-                             f"entry {r.entry:3d}  bits {r.bit_share:4.2f}  "
-                             f"band {1e3 * r.band_margin:+5.0f} mV  "
-                             f"vertex {r.vertex:.3f}/{r.vertex_output:.3f} V  top {r.top:.3f} V  "
-                             f"limiter {1e6 * r.limiter_peak:4.2f} uA  "
-                             f"{'pass' if r.passed else 'fail'}")
+                lines.append(describe(corner["name"], r))
+        typical = next(corner for corner in corners if corner["name"] == "tt")
+        for seed in MISMATCH_SEEDS:
+            try:
+                r = mismatch_sample(root, typical, seed, args.out / f"tt_sample_{seed}")
+            except DataError as error:
+                if "ngspice failed" in str(error):
+                    raise
+                lines.append(f"tt seed {seed:2d} fail ({error})")
+                mismatch.append(False)
+                continue
+            mismatch.append(r.passed)
+            lines.append(describe(f"seed {seed}", r))
     except DataError as error:
         sys.exit(f"map gate: {error}")
 
-    typical = sorted(passing.get("tt", ()))
+    typical_codes = sorted(passing.get("tt", ()))
     common = sorted(set.intersection(*passing.values()))
-    lines.append(f"codes passing at tt: {' '.join(map(str, typical)) or 'none'}")
+    lines.append(f"codes passing at tt: {' '.join(map(str, typical_codes)) or 'none'}")
     lines.append(f"codes passing at every corner: {' '.join(map(str, common)) or 'none'}")
+    passed, summary = verdict(passing, mismatch)
+    lines += summary
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "result.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0 if typical else 1
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

@@ -46,6 +46,17 @@ gate: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
 	PYTHONPATH=python python3 -m texalo.mapgate --out build/gate
 
 # ------------------------------------------------------------------------------
+# LU.b and wide-metal spacing on a drawn cell
+# ------------------------------------------------------------------------------
+
+# ABSENT names layers the cell does not draw (for example ABSENT="Metal5 TopMetal2").
+.PHONY: rules
+rules:
+	@test -n "$(GDS)" && test -n "$(TOP)" || \
+	  { echo "usage: make rules GDS=cell.gds TOP=cell [ABSENT=\"layer ...\"]" >&2; exit 2; }
+	PYTHONPATH=python python3 -m texalo.rules $(GDS) $(TOP) $(ABSENT:%=--absent %)
+
+# ------------------------------------------------------------------------------
 # Loop at typical, tests and sign-off
 # ------------------------------------------------------------------------------
 

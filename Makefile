@@ -46,6 +46,16 @@ gate: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
 	PYTHONPATH=python python3 -m texalo.mapgate --out build/gate
 
 # ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+# CASES and BLOCKS pick a part (for example BLOCKS="gate bias").
+.PHONY: crossings
+crossings: netlist
+	PYTHONPATH=python python3 -m texalo.crossings $(if $(CASES),--cases $(CASES)) \
+	  $(if $(BLOCKS),--blocks $(BLOCKS))
+
+# ------------------------------------------------------------------------------
 # LU.b and wide-metal spacing on a drawn cell
 # ------------------------------------------------------------------------------
 

@@ -6,14 +6,9 @@ Non-overlap clock generator quick bench
 * ------------------------------------------------------------------------------
 * Corner
 * ------------------------------------------------------------------------------
-* tt      mos_tt  cap_typ  res_typ  27 C  1.20 V
-* ss_cold mos_ss  cap_wcs  res_wcs   0 C  1.08 V
-* ff_hot  mos_ff  cap_bcs  res_bcs  85 C  1.32 V
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib   cap_typ
-.lib cornerRES.lib   res_typ
-.temp 27
-.param vsup = 1.2
+* The corner header (model sections, .temp and .param vdd) is put in after the
+* title line by the crossings runner.
+.param vsup = {vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -22,8 +17,8 @@ Non-overlap clock generator quick bench
 .param tedge  = 100p
 .param level  = 0.6
 
-.include ../../build/netlist/nonoverlap.spice
-.include ../../build/netlist/tgate.spice
+.include $ROOT/build/netlist/nonoverlap.spice
+.include $ROOT/build/netlist/tgate.spice
 
 Vdd  vdd  0 {vsup}
 Vaux vaux 0 {vsup}

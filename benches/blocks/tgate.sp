@@ -6,14 +6,9 @@ Sampling switch quick bench
 * ------------------------------------------------------------------------------
 * Corner
 * ------------------------------------------------------------------------------
-* tt      mos_tt  cap_typ  res_typ  27 C  1.20 V
-* ss_cold mos_ss  cap_wcs  res_wcs   0 C  1.08 V
-* ff_hot  mos_ff  cap_bcs  res_bcs  85 C  1.32 V
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib   cap_typ
-.lib cornerRES.lib   res_typ
-.temp 27
-.param vsup = 1.2
+* The corner header (model sections, .temp and .param vdd) is put in after the
+* title line by the crossings runner.
+.param vsup = {vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -25,8 +20,8 @@ Sampling switch quick bench
 .csparam vsup  = {vsup}
 .csparam delta = {delta}
 
-.include ../../build/netlist/tgate.spice
-.include ../../build/netlist/nonoverlap.spice
+.include $ROOT/build/netlist/tgate.spice
+.include $ROOT/build/netlist/nonoverlap.spice
 
 Vdd  vdd  0 {vsup}
 Vss  vss  0 0

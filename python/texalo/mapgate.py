@@ -146,6 +146,18 @@ def sweep(root, corner, folder):
     return tables, peaks
 
 
+def gate_corner(root, corner, folder):
+    """Judged codes of one corner given as a dict, each a CodeResult or a DataError."""
+    tables, peaks = sweep(root, corner, folder)
+    results = []
+    for code, (table, peak) in enumerate(zip(tables, peaks)):
+        try:
+            results.append(judge(table, code, corner["vdd"], corner["name"], peak))
+        except DataError as error:
+            results.append(error)
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m texalo.mapgate",
                                      description="Map gate of map_cell over codes and corners.")

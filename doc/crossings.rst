@@ -1,0 +1,175 @@
+.. ============================================================================
+.. crossings.rst  Block benches at the crossings of the ranges
+.. ============================================================================
+
+==============================
+Texalo crossings of the ranges
+==============================
+
+The sign-off corners move process, supply, temperature and passives together.
+A block can still fail where they are pulled apart, for example fast
+transistors at the low supply, or slow transistors with fast passives. Each
+block's shortest bench is therefore run at the crossings of the specification's
+ranges, once and outside CI, on the schematic netlists with estimated wire
+loads. The typical corner is run beside them as a reference.
+
+1. Cases
+========
+
+The following table lists the cases. Passives are typical unless a column
+names them.
+
+============ ===== ========= ========== ====== ===========
+Case         MOS   Resistors Capacitors Supply Temperature
+============ ===== ========= ========== ====== ===========
+tt           tt    typ       typ        1.20 V 27 C
+ff_1v08_85c  ff    typ       typ        1.08 V 85 C
+ss_1v32_85c  ss    typ       typ        1.32 V 85 C
+ff_1v32_0c   ff    typ       typ        1.32 V 0 C
+ss_bcs_27c   ss    bcs       bcs        1.20 V 27 C
+ff_wcs_27c   ff    wcs       wcs        1.20 V 27 C
+============ ===== ========= ========== ====== ===========
+
+Every bench gets the map gate's corner header (the cornerMOSlv.lib,
+cornerRES.lib and cornerCAP.lib sections, .temp and .param vdd) after its
+title line. Each bench prints the supply it ran at, and a run whose supply
+differs from its case fails.
+
+2. Benches and criteria
+=======================
+
+The following table gives each block's bench and what the block must do there
+to count as working. The limits are the map gate's own conditions, the
+non-overlap gap budget, the switch's settling and pedestal budgets and the
+bias_startup row.
+
+========== ============================== ===================================================
+Block      Bench                          Working when
+========== ============================== ===================================================
+gate       map gate, one corner           code 3 and code 2 or 4 pass the map gate
+comparator benches/blocks/comparator.sp   all four decision times are measured, and the
+                                          held bits read 1 after +30 mV and 0 after -30 mV
+nonoverlap benches/blocks/nonoverlap.sp   both gaps are 0.5 ns or more and 3 ns or less
+tgate      benches/blocks/tgate.sp        on-resistance is measured on every plateau, the
+                                          steps through 20 kOhm and 150 kOhm settle within
+                                          2 mV, and the pedestal is within 2 mV at 0.4, 0.6,
+                                          0.8 and 1.0 V
+bias       benches/blocks/bias_startup.sp ladder current at least 1 uA
+========== ============================== ===================================================
+
+The map gate is judged as at the ff_hot and ss_cold corners, with a spread of
+400 mV and no limiter cap, except in the tt case, which keeps the 600 mV
+margin and the 3.6 uA cap.
+
+The start-up bench ramps the supply from 0 V to the case supply in 1 us and
+reads the ladder at 3 us, 2 us after the ramp ends. It sets no initial
+condition, so the transient starts from the operating point at 0 V, which is
+the zero state. The select pins hold code 3 through 1 kOhm from the ramping
+supply, and vb drives M2 and M4 of two map cells and 5 fF of wire. The ladder
+current is taken as the drain current of the diode-connected top device XMD,
+which feeds the resistor string alone. The same deck runs under the sign-off
+command as the bench of the bias_startup row, where it gives 1.70 uA at tt,
+1.13 uA at ss_cold and 2.27 uA at ff_hot.
+
+3. Results
+==========
+
+The table below was made by the following commands on the sources of the
+commit that added this document. They took 1183 s of CPU time (642 s of wall
+time, two simulations at once, one ngspice thread each).
+
+::
+
+    make setup netlist
+    make crossings
+
+========== =========== ====== ===================================================
+Block      Case        Result Figures
+========== =========== ====== ===================================================
+gate       tt          pass   passing codes 3 4
+gate       ff_1v08_85c fail   passing codes 4 5 6 7
+gate       ss_1v32_85c fail   passing codes none
+gate       ff_1v32_0c  pass   passing codes 0 1 2 3
+gate       ss_bcs_27c  fail   passing codes none
+gate       ff_wcs_27c  fail   passing codes 0 2
+comparator tt          pass   decides in 0.38 ns, out 0.53 ns
+comparator ff_1v08_85c pass   decides in 0.40 ns, out 0.53 ns
+comparator ss_1v32_85c pass   decides in 0.40 ns, out 0.57 ns
+comparator ff_1v32_0c  pass   decides in 0.26 ns, out 0.35 ns
+comparator ss_bcs_27c  pass   decides in 0.49 ns, out 0.69 ns
+comparator ff_wcs_27c  pass   decides in 0.31 ns, out 0.42 ns
+nonoverlap tt          pass   gaps 0.99 and 2.04 ns
+nonoverlap ff_1v08_85c pass   gaps 1.08 and 2.30 ns
+nonoverlap ss_1v32_85c pass   gaps 1.16 and 2.42 ns
+nonoverlap ff_1v32_0c  pass   gaps 0.71 and 1.50 ns
+nonoverlap ss_bcs_27c  pass   gaps 1.21 and 2.41 ns
+nonoverlap ff_wcs_27c  pass   gaps 0.84 and 1.77 ns
+tgate      tt          pass   ron 13.9 kOhm, settles to 0.95 mV, pedestal 0.93 mV
+tgate      ff_1v08_85c pass   ron 9.3 kOhm, settles to 0.89 mV, pedestal 0.97 mV
+tgate      ss_1v32_85c pass   ron 12.1 kOhm, settles to 0.88 mV, pedestal 0.97 mV
+tgate      ff_1v32_0c  pass   ron 5.6 kOhm, settles to 0.72 mV, pedestal 1.05 mV
+tgate      ss_bcs_27c  pass   ron 32.4 kOhm, settles to 1.06 mV, pedestal 0.95 mV
+tgate      ff_wcs_27c  pass   ron 7.5 kOhm, settles to 1.08 mV, pedestal 0.92 mV
+bias       tt          pass   ladder 1.70 uA
+bias       ff_1v08_85c pass   ladder 1.42 uA
+bias       ss_1v32_85c pass   ladder 1.73 uA
+bias       ff_1v32_0c  pass   ladder 2.47 uA
+bias       ss_bcs_27c  pass   ladder 1.56 uA
+bias       ff_wcs_27c  pass   ladder 1.85 uA
+========== =========== ====== ===================================================
+
+The comparator's decision time is the time from the strobe to the split of its
+latch nodes, and "out" is the time to its output. The on-resistance is the
+peak over the 0.35 to 1.05 V plateaus, and the settling figure is the residual
+of the step through 150 kOhm.
+
+The slicer must decide before ph2 rises. Its latch splits 0.26 to 0.49 ns
+after the strobe in these cases, while the non-overlap bench of the same case
+puts ph2 1.27 to 2.08 ns after the strobe, so the decision fits the gap
+everywhere.
+
+The benches take about 28 s (comparator), 57 s (nonoverlap), 101 s (tgate),
+2 s (bias) and 7 s (map gate) of CPU time per case.
+
+4. Failures
+===========
+
+The map gate fails at four of the five crossings. Code 3 is not chaotic there,
+and at two of them no code passes at all. Every other block works in every
+case.
+
+The following table gives the map gate's figures for code 3 where it fails.
+The gate asks for an exponent of 0.45 nat/cycle, a spread of 400 mV, no
+periodic start and a bit share of 0.10, each for the worst of 50 starts.
+
+============ ============= ================ ====== =============== =========
+Case         Passing codes Exponent, code 3 Spread Periodic starts Bit share
+============ ============= ================ ====== =============== =========
+ff_1v08_85c  4 to 7        -1.649           394 mV 50              0.32
+ss_1v32_85c  none          0.416            154 mV 0               0.00
+ss_bcs_27c   none          -3.872           0 mV   50              0.00
+ff_wcs_27c   0 and 2       0.222            129 mV 0               0.00
+============ ============= ================ ====== =============== =========
+
+At ff_1v08_85c code 3 falls into a periodic orbit from every start, and the
+chaotic band has moved up to codes 4 to 7. At ss_1v32_85c no code reaches the
+exponent or the spread, and code 3 gives one bit value only. At ss_bcs_27c
+every code settles to a fixed point, with a negative exponent at every code.
+At ff_wcs_27c code 3 has a positive exponent but too small a spread and a
+single bit value, and codes 0 and 2 pass. Code 3 therefore holds at none of
+these four crossings, and at two of them the ladder offers no chaotic tap.
+
+5. Rerunning
+============
+
+The map gate and the bias rows follow map_cell and vb_ladder, which the next
+design step changes. They can be rerun alone at about a minute of CPU time:
+
+::
+
+    make crossings BLOCKS="gate bias"
+
+CASES picks cases in the same way. Each run leaves its deck, corner header,
+ngspice log and result.json in build/crossings/CASE/BLOCK/, and the runner
+writes the table to build/crossings/table.rst and the failures and CPU times
+to build/crossings/result.txt. The command exits non-zero when any block fails.

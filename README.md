@@ -67,4 +67,4 @@ The tests build the netlists, run the unit tests and the map gate, and run `sign
 
 ## 4. Documents
 
-The design failures met so far, with their causes and fixes, are in `doc/failure_notes.rst`. The design review findings and the run that covers each are in `doc/design_review.rst`.
+The design failures met so far, with their causes and fixes, are in `doc/failure_notes.rst`. The design review findings and the run that covers each are in `doc/design_review.rst`. The block benches at the crossings of the ranges, with their criteria and results, are kept in "Texalo crossings of the ranges" (`make crossings`). LU.b and the wide-metal spacing rules are measured on a drawn cell by `make rules GDS=cell.gds TOP=cell`, which prints the violations and the worst figure of each rule and exits non-zero on any violation.

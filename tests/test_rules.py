@@ -127,6 +127,20 @@ def test_latchup_nearest_of_two_ties(tmp_path):
     assert result.worst == pytest.approx(19.5, abs=0.002)
 
 
+def test_latchup_tie_in_placed_cell(tmp_path):
+    case = Case()
+    child = case.layout.create_cell("tap")
+    for layer, box in (("Activ", (0, 0, 1, 1)), ("pSD", (-0.3, -0.3, 1.3, 1.3)),
+                       ("Cont", (0.42, 0.42, 0.58, 0.58))):
+        child.shapes(case.layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
+        case.drawn.add(layer)
+    case.top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(10, 0))))
+    case.box("Activ", 25, 0, 31, 1)
+    result = case.results(tmp_path)["lub"]
+    assert result.violations == 0
+    assert result.worst == pytest.approx(20.0, abs=0.002)
+
+
 # ------------------------------------------------------------------------------
 # Metal1
 # ------------------------------------------------------------------------------
@@ -226,6 +240,12 @@ def test_topmetal2_wide_space(tmp_path, gap, run, violations):
     result = only(lines(Case(), "TopMetal2", 6.0, gap, run).results(tmp_path), "tm2br")
     assert result.violations == violations
     assert result.worst == (pytest.approx(gap) if violations else None)
+
+
+def test_topmetal2_inductor_is_exempt(tmp_path):
+    case = lines(Case(), "TopMetal2", 6.0, 4.9, 60.0)
+    case.box("IND", -1, -1, 18, 61)
+    assert only(case.results(tmp_path), "tm2br").violations == 0
 
 
 @pytest.mark.parametrize("order", [(4.0, 4.5), (4.5, 4.0)])

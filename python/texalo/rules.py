@@ -26,7 +26,7 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-# Layers that only take shapes away; a layout without them has none to take.
+# Optional layers, which only take shapes away
 OPTIONAL = {
     "nSD.block":   (7, 21),
     "PWell.block": (46, 21),
@@ -107,19 +107,20 @@ def load(path, top, absent=()):
 # LU.b
 # ------------------------------------------------------------------------------
 
-def latchup_layers(cell, regions):
+def latchup_layers(layout, cell, regions):
     """N+ active in the p-well and contacted substrate ties.
 
     The shapes follow the kit's own deck. The p-well is the layout extent less
     NWell, PWell.block and the 1 nm border of DigiSub. N+ active is Activ
     outside pSD and nSD.block (the kit does not use nSD drawing for it). A
     substrate tie is Activ inside pSD in the p-well. The kit's deck takes every
-    such tie; here a tie must also overlap a Cont, because an uncontacted p+
-    island ties nothing.
+    such tie, but here a tie must also overlap a Cont, because an uncontacted
+    p+ island ties nothing.
     """
     extent = db.Region(cell.bbox())
     digisub = regions["DigiSub"]
-    pwell = extent - regions["PWell.block"] - regions["NWell"] - (digisub - digisub.sized(-1))
+    border = digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))
+    pwell = extent - regions["PWell.block"] - regions["NWell"] - border
     activ = regions["Activ"]
     nplus = (activ - (regions["pSD"] + regions["nSD.block"])) & pwell
     ties = (activ & regions["pSD"] & pwell).merged().overlapping(regions["Cont"])
@@ -160,7 +161,9 @@ def farthest(nplus, ties):
 
 
 def check_latchup(layout, cell, regions):
-    nplus, ties = latchup_layers(cell, regions)
+    # The kit's deck flags an N+ shape only when no part of it comes within
+    # 20 um of a tie. Every part beyond 20 um counts here.
+    nplus, ties = latchup_layers(layout, cell, regions)
     outside = (nplus - reach(ties, round(LU_B_REACH / layout.dbu))).merged()
     worst = farthest(nplus, ties)
     return Result("lub", outside.count(), None if worst is None else worst * layout.dbu)
@@ -182,11 +185,10 @@ def check_spacing(layout, regions, rule):
     """
     dbu = layout.dbu
     metal = regions[rule.layer]
-    if rule.layer == "TopMetal2":
-        metal = metal - regions["IND"]
+    lines = metal - regions["IND"] if rule.layer == "TopMetal2" else metal
     half = round(rule.width / 2 / dbu)
-    wide = metal.sized(-half).sized(half)
-    pairs = regions[rule.layer].separation_check(
+    wide = lines.sized(-half).sized(half)
+    pairs = metal.separation_check(
         wide, round(rule.space / dbu), False, db.Region.Euclidian, None,
         round(rule.run / dbu) + 1, None, False)
     if pairs.is_empty():

@@ -67,9 +67,11 @@ condition, so the transient starts from the operating point at 0 V, which is
 the zero state. The select pins hold code 3 through 1 kOhm from the ramping
 supply, and vb drives M2 and M4 of two map cells and 5 fF of wire. The ladder
 current is taken as the drain current of the diode-connected top device XMD,
-which feeds the resistor string alone. The same deck runs under the sign-off
-command as the bench of the bias_startup row, where it gives 1.70 uA at tt,
-1.13 uA at ss_cold and 2.27 uA at ff_hot.
+which feeds the resistor string alone. The deck is a plain deck that the
+sign-off command can run as the bench of the bias_startup row, but the
+sign-off configuration does not list it yet. Run that way with ``signoff sim``
+from a configuration that adds it, it gives 1.70 uA at tt, 1.13 uA at ss_cold
+and 2.27 uA at ff_hot.
 
 3. Results
 ==========

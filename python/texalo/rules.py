@@ -181,7 +181,8 @@ def check_spacing(layout, regions, rule):
     its own line, whose coincident edges would otherwise shield every gap. The
     kit's deck runs it shielded and reports no gap between two lines at all.
     Edge pairs come out once from each side of a gap between two wide lines,
-    so violations are counted as merged markers.
+    so violations are counted as merged markers. On TopMetal2 the wide part
+    leaves out IND, as in the kit's deck.
     """
     dbu = layout.dbu
     metal = regions[rule.layer]

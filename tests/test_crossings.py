@@ -165,3 +165,49 @@ def test_table_lists_every_run():
 def test_missing_netlist_stops(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         crossings.main(["--root", str(tmp_path), "--out", str(tmp_path / "out")])
+
+
+# ------------------------------------------------------------------------------
+# Runs through a stand-in simulator
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def simulator(tmp_path, monkeypatch):
+    """A stand-in ngspice that prints the given log and exits with the given status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}:{crossings.os.environ['PATH']}")
+    deck = tmp_path / "root" / crossings.DECKS["bias"]
+    deck.parent.mkdir(parents=True)
+    deck.write_text("Bias bench\n.end\n")
+
+    def install(log, status=0):
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat <<'LOG'\n{log}\nLOG\nexit {status}\n")
+        script.chmod(0o755)
+        return tmp_path / "root"
+    return install
+
+
+def test_run_passes(simulator, tmp_path):
+    root = simulator("vdd_v = 1.08\nladder_ua = 1.42")
+    outcome = crossings.run(root, "ff_1v08_85c", "bias", tmp_path / "out")
+    assert outcome.passed and outcome.summary == "ladder 1.42 uA"
+    deck = (tmp_path / "out/ff_1v08_85c/bias/bias_startup.sp").read_text()
+    assert deck.splitlines()[:3] == ["Bias bench", ".lib cornerMOSlv.lib mos_ff",
+                                     ".lib cornerRES.lib res_typ"]
+    assert (tmp_path / "out/ff_1v08_85c/bias/result.json").is_file()
+
+
+@pytest.mark.parametrize("log, status, reason", [
+    ("vdd_v = 1.2\nladder_ua = 1.42", 0, "supply 1.2 V where 1.08 V is due"),
+    ("ladder_ua = 1.42", 0, "supply None V where 1.08 V is due"),
+    ("doAnalyses: TRAN:  Timestep too small\nvdd_v = 1.08\nladder_ua = 1.42", 0,
+     "doAnalyses: TRAN:  Timestep too small"),
+    ("vdd_v = 1.08\nladder_ua = 1.42", 1, "exit 1"),
+])
+def test_run_fails(simulator, tmp_path, log, status, reason):
+    root = simulator(log, status)
+    outcome = crossings.run(root, "ff_1v08_85c", "bias", tmp_path / "out")
+    assert not outcome.passed
+    assert reason in outcome.reasons

@@ -39,7 +39,7 @@ DECKS = {
     "bias":       "benches/blocks/bias_startup.sp",
 }
 
-DEFAULT_CODE   = 3
+DEFAULT_CODE   = mapgate.DEFAULT_CODE
 MIN_GAP        = 0.5        # ns
 MAX_GAP        = 3.0        # ns
 MAX_SETTLING   = 2.0        # mV, step residual at the end of the phase

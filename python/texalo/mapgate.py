@@ -196,9 +196,8 @@ def mismatch_sample(root, corner, seed, folder, code=DEFAULT_CODE):
 
 def gate_corner(root, corner, folder):
     """Judged codes of one corner given as a dict, each a CodeResult or a DataError."""
-    tables, peaks = sweep(root, corner, folder)
     results = []
-    for code, (table, peak) in enumerate(zip(tables, peaks)):
+    for code, (table, peak) in enumerate(sweep(root, corner, folder)):
         try:
             results.append(judge(table, code, corner["vdd"], corner["name"], peak))
         except DataError as error:
@@ -220,11 +219,9 @@ def main(argv=None):
     try:
         for corner in corners:
             passing[corner["name"]] = set()
-            for code, (table, peak) in enumerate(sweep(root, corner, args.out / corner["name"])):
-                try:
-                    r = judge(table, code, corner["vdd"], corner["name"], peak)
-                except DataError as error:
-                    lines.append(f"{corner['name']:8s} code {code}  fail ({error})")
+            for code, r in enumerate(gate_corner(root, corner, args.out / corner["name"])):
+                if isinstance(r, DataError):
+                    lines.append(f"{corner['name']:8s} code {code}  fail ({r})")
                     continue
                 if r.passed:
                     passing[corner["name"]].add(code)

@@ -8,7 +8,7 @@ Texalo map gate sweep
 .include $ROOT/build/netlist/vb_ladder.spice
 
 vsupply vdd 0 {vdd}
-vsweep  sweep 0 0.6
+vsweep  sweep 0 dc 0.6 ac 1
 
 * ------------------------------------------------------------------------------
 * One ladder and one map cell a code
@@ -30,7 +30,7 @@ xmap5  sweep out5 vb5 vdd 0 map_cell
 xmap6  sweep out6 vb6 vdd 0 map_cell
 xmap7  sweep out7 vb7 vdd 0 map_cell
 
-.save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+.save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsweep)
 .save @n.xmap0.xm4.nsg13_lv_pmos[ids]
 .save @n.xmap1.xm4.nsg13_lv_pmos[ids]
 .save @n.xmap2.xm4.nsg13_lv_pmos[ids]
@@ -46,5 +46,14 @@ set wr_singlescale
 set wr_vecnames
 dc vsweep 0 1.35 1m
 wrdata gate.dat v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) @n.xmap0.xm4.nsg13_lv_pmos[ids] @n.xmap1.xm4.nsg13_lv_pmos[ids] @n.xmap2.xm4.nsg13_lv_pmos[ids] @n.xmap3.xm4.nsg13_lv_pmos[ids] @n.xmap4.xm4.nsg13_lv_pmos[ids] @n.xmap5.xm4.nsg13_lv_pmos[ids] @n.xmap6.xm4.nsg13_lv_pmos[ids] @n.xmap7.xm4.nsg13_lv_pmos[ids]
+
+* Input capacitance with the Miller term, one cell's share of the sweep source
+set wr_vecnames
+foreach level 0.3 0.45 0.6 0.75 0.9
+  alter vsweep dc = $level
+  ac lin 1 1meg 1meg
+  let cin = -imag(i(vsweep))/(2*pi*1e6)/8
+  echo "input_capacitance $level $&cin"
+end
 .endc
 .end

@@ -249,3 +249,24 @@ def test_mismatch_header_names_seed_and_mismatch_libraries():
     assert ".lib cornerRES.lib res_typ_mismatch" in header
     assert ".option seed=7" in header
     assert "mismatch" not in mapgate.corner_header(corner)
+
+
+# ------------------------------------------------------------------------------
+# Input capacitance print
+# ------------------------------------------------------------------------------
+
+def test_input_capacitance_read_from_log(tmp_path):
+    (tmp_path / "ngspice.log").write_text("Circuit: sweep\ninput_capacitance 0.3 1.2e-14\n"
+                                          "input_capacitance 0.6 2.5e-14\n")
+    assert mapgate.input_capacitance(tmp_path) == [(0.3, 1.2e-14), (0.6, 2.5e-14)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Circuit: sweep\n", "no input capacitance"),
+    ("input_capacitance 0.3\n", "unreadable line"),
+    ("input_capacitance 0.3 nan-ish\n", "unreadable line"),
+])
+def test_input_capacitance_missing_or_garbled_fails(tmp_path, text, message):
+    (tmp_path / "ngspice.log").write_text(text)
+    with pytest.raises(DataError, match=message):
+        mapgate.input_capacitance(tmp_path)

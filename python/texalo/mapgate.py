@@ -186,6 +186,21 @@ def sweep(root, corner, folder):
     return tables(path, range(CODES))
 
 
+def input_capacitance(folder):
+    """Input level and capacitance pairs that the sweep deck printed."""
+    pairs = []
+    for line in (folder / "ngspice.log").read_text().splitlines():
+        if line.startswith("input_capacitance"):
+            try:
+                _, level, value = line.split()
+                pairs.append((float(level), float(value)))
+            except ValueError:
+                raise DataError(f"{folder}/ngspice.log: unreadable line '{line}'")
+    if not pairs:
+        raise DataError(f"{folder}/ngspice.log: no input capacitance printed")
+    return pairs
+
+
 def mismatch_sample(root, corner, seed, folder, code=DEFAULT_CODE):
     header = corner_header(corner, seed) + "".join(
         f".param sel{bit}={corner['vdd'] if code >> bit & 1 else 0}\n" for bit in range(3))
@@ -226,6 +241,10 @@ def main(argv=None):
                 if r.passed:
                     passing[corner["name"]].add(code)
                 lines.append(describe(corner["name"], r))
+            lines.append(f"{corner['name']:8s} input capacitance (fF) at " + ", ".join(
+                f"{level:.2f} V {1e15 * value:.1f}"
+                for level, value in input_capacitance(args.out / corner["name"]))
+                + " (each hold capacitor 25 fF)")
         typical = next(corner for corner in corners if corner["name"] == "tt")
         for seed in MISMATCH_SEEDS:
             try:

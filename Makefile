@@ -9,7 +9,7 @@ CELLS    := map_cell tgate comparator nonoverlap vb_ladder
 SCHEMS   := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist
+.PHONY: all setup netlist layout
 
 all: netlist
 
@@ -36,6 +36,27 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@
 
 build/netlist/vb_ladder.spice: xschem/tgate.sch xschem/tgate.sym
+
+# ------------------------------------------------------------------------------
+# Drawn core: schematic for LVS and layout
+# ------------------------------------------------------------------------------
+
+# The drawn core carries its own wiring, so the estimated loads are dropped.
+netlist: build/netlist/chaos_core_drawn.spice
+
+build/netlist/chaos_core_drawn.spice: build/netlist/map_cell.spice build/netlist/tgate.spice \
+    build/netlist/comparator.spice spice/chaos_core.spice
+	cat build/netlist/map_cell.spice build/netlist/tgate.spice build/netlist/comparator.spice > $@
+	sed '/cparasitic/d' spice/chaos_core.spice >> $@
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# The leaf blocks are drawn and written one GDS each; rhigh then gets the
+# layers that Magic leaves out.
+layout: layout/chaos_core.tcl layout/rhigh_marks.py
+	mkdir -p build/layout
+	cd build/layout && CORE_MODE=blocks $(MAGIC) ../../layout/chaos_core.tcl
+	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/map_cell.gds build/layout/map_cell.gds
 
 # ------------------------------------------------------------------------------
 # Map gate

@@ -1,0 +1,440 @@
+# ==============================================================================
+# chaos_core.tcl  Magic layout of the map loop core
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Map cell sizes
+# ------------------------------------------------------------------------------
+# Widths and lengths in um, as in the map cell schematic. M3's body is tied to
+# its source ("source") or to its gate ("gate") inside an isolated p-well.
+set map(m1_w)   1.8
+set map(m1_l)   0.15
+set map(m2_w)   0.26
+set map(m2_l)   4.4
+set map(m3_w)   4.2
+set map(m3_l)   0.14
+set map(m4_w)   0.47
+set map(m4_l)   4.4
+set map(r1_w)   0.5
+set map(r1_l)   31.5
+set map(m3_body) source
+
+# ------------------------------------------------------------------------------
+# Drawing rules
+# ------------------------------------------------------------------------------
+set pitch   0.6
+set gap     0.62
+set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
+
+# ------------------------------------------------------------------------------
+# Primitives
+# ------------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+
+# Cuts sit in 0.2 um wires, with end caps along each wire's own direction:
+# the lower metal runs vertically, the upper one horizontally (Metal4 risers
+# the other way round).
+proc via {cut x y} {
+    array set below {via1 m1 via2 m2 via3 m3}
+    array set above {via1 m2 via2 m3 via3 m4}
+    if {$cut eq "via1"} {
+        rect m1 [expr {$x-0.11}] [expr {$y-0.16}] [expr {$x+0.11}] [expr {$y+0.16}]
+        rect m2 [expr {$x-0.11}] [expr {$y-0.16}] [expr {$x+0.11}] [expr {$y+0.16}]
+    } elseif {$cut eq "via3"} {
+        rect m3 [expr {$x-0.16}] [expr {$y-0.1}] [expr {$x+0.16}] [expr {$y+0.1}]
+        rect m4 [expr {$x-0.1}] [expr {$y-0.16}] [expr {$x+0.1}] [expr {$y+0.16}]
+    } else {
+        rect $below($cut) [expr {$x-0.1}] [expr {$y-0.16}] [expr {$x+0.1}] [expr {$y+0.16}]
+        rect $above($cut) [expr {$x-0.16}] [expr {$y-0.1}] [expr {$x+0.16}] [expr {$y+0.1}]
+    }
+    pad $cut $x $y 0.1
+}
+
+proc vwire {layer x y1 y2} { rect $layer [expr {$x-0.1}] $y1 [expr {$x+0.1}] $y2 }
+proc hwire {layer y x1 x2} {
+    set a [expr {min($x1,$x2) - 0.16}]
+    set b [expr {max($x1,$x2) + 0.16}]
+    if {$b - $a < 0.8} { set a [expr {($a + $b) / 2.0 - 0.4}]; set b [expr {$a + 0.8}] }
+    rect $layer $a [expr {$y-0.1}] $b [expr {$y+0.1}]
+}
+
+proc place {gen inst x y orient args} {
+    set top [cellname list self]
+    box 0 0 0 0
+    magic::gencell sg13g2::$gen $inst {*}$args
+    set child [lindex [instance list celldef $inst] 0]
+    select cell $inst; delete; select clear
+
+    # terminal positions from the generator's port labels
+    load $child
+    select top cell
+    set where {}
+    foreach name {D S G B} {
+        if {![catch {findlabel $name}]} {
+            lassign [box values] lx ly
+            lappend where $name [list [expr {$x + $lx}] [expr {$y + $ly}]]
+        }
+    }
+    load $top
+    box $x $y $x $y
+    if {$orient eq ""} {
+        getcell $child child 0 0 parent $x $y
+    } else {
+        getcell $child $orient child 0 0 parent $x $y
+    }
+    select clear
+    return $where
+}
+
+proc label_pin {name layer x y} {
+    box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    label $name c $layer
+    select area label; port make; select clear
+}
+
+# ------------------------------------------------------------------------------
+# Pins, channels and risers
+# ------------------------------------------------------------------------------
+# A pin is a Metal2 point {x y}, or a Metal1 point marked m1 that gets a via1.
+# Every pin runs straight up or down on Metal2 to its net's Metal3 track in a
+# channel, and nets that span channels meet on a Metal4 riser.
+proc pin {net chan x y {layer m2}} {
+    global pins
+    lappend pins($chan,$net) [list $x $y $layer]
+}
+
+proc channel {chan y0 nets} {
+    global track pitch
+    set y $y0
+    foreach net $nets {
+        set track($chan,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    return $y
+}
+
+# A tie pin gives way to any other pin of its track within 0.6 um, because
+# their vias would break V2.b; the tie keeps its other pins.
+proc crowded {x list} {
+    foreach p $list {
+        lassign $p px py layer
+        if {$layer ne "m1" && abs($px - $x) < 0.6} { return 1 }
+    }
+    return 0
+}
+
+proc draw_channels {risers} {
+    global pins track
+    array set col $risers
+    foreach key [array names track] {
+        lassign [split $key ,] chan net
+        set y $track($key)
+        set xs {}
+        if {[info exists pins($key)]} {
+            foreach p $pins($key) {
+                lassign $p x py layer
+                if {$layer eq "m1" && [crowded $x $pins($key)]} { continue }
+                if {$layer eq "m1"} { via via1 $x $py }
+                vwire m2 $x $py $y
+                via via2 $x $y
+                lappend xs $x
+            }
+        }
+        if {[info exists col($net)]} {
+            via via3 $col($net) $y
+            lappend xs $col($net)
+        }
+        if {[llength $xs] > 1} {
+            hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+    }
+}
+
+proc draw_risers {risers y1 y2} {
+    foreach {net x} $risers { vwire m4 $x $y1 $y2 }
+}
+
+proc reset_nets {} {
+    global pins track
+    array unset pins
+    array unset track
+}
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+# NMOS gates face down, PMOS gates face up, so source and drain pins of both
+# rows meet in the channel between them. A row entry is {name w l d g s}.
+proc half {w l} { expr {$l / 2.0 + 0.19 + 0.31} }
+
+# Own vias on the generator's contacts: the source and drain strips are
+# lengthened away from the gate and take their via there, because the kit's
+# vias on narrow devices break V1.b. Side is 1 for gates below, -1 above.
+proc terminals {where side d g s} {
+    lassign [dict get $where D] xd yd
+    lassign [dict get $where S] xs ys
+    lassign [dict get $where G] xg yg
+    foreach {net x y} [list $d $xd $yd $s $xs $ys] {
+        set y2 [expr {$y + $side * 0.46}]
+        rect m1 [expr {$x-0.13}] $y [expr {$x+0.13}] $y2
+        set yv [expr {$y + $side * 0.3}]
+        via via1 $x $yv
+        pin $net [expr {$side > 0 ? "nu" : "pd"}] $x $yv
+    }
+    set yv [expr {$yg - $side * 0.06}]
+    rect m1 [expr {$xg-0.215}] [expr {$yg + $side * 0.105}] [expr {$xg+0.215}] [expr {$yg - $side * 0.25}]
+    via via1 $xg $yv
+    pin $g [expr {$side > 0 ? "nd" : "pu"}] $xg $yv
+}
+
+proc nrow {tag x0 ybot devs} {
+    set x $x0
+    set first 1
+    foreach dev $devs {
+        lassign $dev name w l d g s body
+        if {$body ne ""} {
+            set x [expr {$x + ($first ? 2.0 : 3.8)}]
+            set first 0
+            iso $tag $name $w $l $d $g $s $body $x $ybot
+            set x [expr {$x + 3.9}]
+            continue
+        }
+        set x [expr {$x + [half $w $l] - ($first ? 0.5 : 0.0)}]
+        set first 0
+        set yc [expr {$ybot + $w / 2.0}]
+        set where [place sg13_lv_nmos ${tag}_$name $x [expr {$yc - 0.095}] "" w $w l $l nf 1 \
+            guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 1]
+        terminals $where 1 $d $g $s
+        set x [expr {$x + [half $w $l] + 0.1}]
+    }
+    return $x
+}
+
+proc prow {tag x0 ytop devs} {
+    set x $x0
+    set first 1
+    foreach dev $devs {
+        lassign $dev name w l d g s
+        set x [expr {$x + [half $w $l] - ($first ? 0.5 : 0.0)}]
+        set first 0
+        set yc [expr {$ytop - $w / 2.0}]
+        set where [place sg13_lv_pmos ${tag}_$name $x [expr {$yc + 0.095}] "" w $w l $l nf 1 \
+            guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 1]
+        terminals $where -1 $d $g $s
+        set x [expr {$x + [half $w $l] + 0.1}]
+    }
+    return $x
+}
+
+# NMOS in an isolated p-well: kit device with its guard ring as the body tap,
+# an NWell ring over nBuLay around it, tied to vdd
+proc iso {tag name w l d g s body x ybot} {
+    set yc [expr {$ybot + $w / 2.0}]
+    place sg13_lv_nmos ${tag}_$name $x $yc "" w $w l $l nf 1 guard 1 \
+        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0
+    select cell ${tag}_$name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set ix [expr {($bx2 - $bx1) / 2.0 + 0.12}]
+    set iy [expr {($by2 - $by1) / 2.0 + 0.1}]
+    set dx [expr {$l / 2.0 + 0.19}]
+    set yg [expr {$yc - $w / 2.0 - 0.22}]
+    rect pwell [expr {$x-$ix}] [expr {$yc-$iy}] [expr {$x+$ix}] [expr {$yc+$iy}]
+    foreach {layer margin width} {nwell 0 1.4 ntap 0.5 0.4 ntapc 0.62 0.16 m1 0.5 0.4} {
+        set ax [expr {$ix + $margin}]
+        set ay [expr {$iy + $margin}]
+        set bx [expr {$ax + $width}]
+        set by [expr {$ay + $width}]
+        rect $layer [expr {$x-$bx}] [expr {$yc-$by}] [expr {$x-$ax}] [expr {$yc+$by}]
+        rect $layer [expr {$x+$ax}] [expr {$yc-$by}] [expr {$x+$bx}] [expr {$yc+$by}]
+        rect $layer [expr {$x-$bx}] [expr {$yc-$by}] [expr {$x+$bx}] [expr {$yc-$ay}]
+        rect $layer [expr {$x-$bx}] [expr {$yc+$ay}] [expr {$x+$bx}] [expr {$yc+$by}]
+    }
+    rect dnwell [expr {$x-$ix-1.0}] [expr {$yc-$iy-1.0}] [expr {$x+$ix+1.0}] [expr {$yc+$iy+1.0}]
+
+    # gate via below the drain, clear of the drain and the guard ring
+    rect m1 [expr {$x-0.495}] [expr {$yg-0.105}] [expr {$x+0.13}] [expr {$yg+0.105}]
+    rect via1 [expr {$x-0.45}] [expr {$yg-0.1}] [expr {$x-0.25}] [expr {$yg+0.1}]
+    rect m2 [expr {$x-0.45}] [expr {$yg-0.15}] [expr {$x-0.25}] [expr {$yg+0.15}]
+    pin $g nd [expr {$x-0.35}] $yg
+
+    if {$body eq "source"} {
+        rect m1 [expr {$x+0.13}] [expr {$yc-0.5}] [expr {$x+$ix-0.5}] [expr {$yc+0.5}]
+    } else {
+        set yt [expr {$yc + $w / 2.0 + 0.22}]
+        rect m1 [expr {$x-0.13}] $yt [expr {$x+0.13}] [expr {$yc+$iy-0.4}]
+    }
+    set yt [expr {$yc + $w / 2.0 + 0.22}]
+    rect m1 [expr {$x-0.3}] [expr {$yt-0.08}] [expr {$x+0.3}] [expr {$yt+0.08}]
+    foreach {net sx} [list $d -$dx $s $dx] {
+        via via1 [expr {$x + $sx}] [expr {$yc + 0.3}]
+        pin $net nu [expr {$x + $sx}] [expr {$yc + 0.3}]
+    }
+    pin vdd nu [expr {$x - 1.5}] [expr {$yc + $iy + 0.7}] m1
+}
+
+# Substrate or well tie strip on Metal1, with pins every 2 um
+proc tie {kind net chan x1 x2 y} {
+    if {$kind eq "ptap"} { set contact ptapc } else { set contact ntapc }
+    rect $kind $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    rect $contact [expr {$x1+0.12}] [expr {$y-0.08}] [expr {$x2-0.12}] [expr {$y+0.08}]
+    rect m1 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
+        pin $net $chan $x $y m1
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Block of one NMOS row and one PMOS row
+# ------------------------------------------------------------------------------
+# Returns the block's width and height. Channel lists name the nets of each
+# channel from the bottom up; risers pair a net with its Metal4 column.
+proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
+    global pitch
+    reset_nets
+    set nw [lindex [lsort -real -decreasing [lmap d $ndevs {lindex $d 1}]] 0]
+    set pw [lindex [lsort -real -decreasing [lmap d $pdevs {lindex $d 1}]] 0]
+
+    set ytie [expr {$y0 + 0.2}]
+    set y [channel nd [expr {$y0 + 1.0}] $nd]
+    set ybot [expr {$y + 0.5}]
+    set y [expr {$ybot + $nw + 0.6}]
+    set y [channel nu $y $nu]
+    set y [expr {$y + 0.4}]
+    set y [channel pd $y $pd]
+    set ytop [expr {$y + 0.5 + $pw}]
+    set y [channel pu [expr {$ytop + 1.0}] $pu]
+    set yntie [expr {$y + 0.4}]
+
+    set xn [nrow $tag [expr {$x0 + 1.0}] $ybot $ndevs]
+    set xp [prow $tag [expr {$x0 + 1.0}] $ytop $pdevs]
+    set x1 [expr {max($xn, $xp) + 0.5}]
+    foreach {net x} $risers { set x1 [expr {max($x1, $x + 0.6)}] }
+
+    tie ptap vss nd [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $ytie
+    set ynw [expr {$ytop - $pw - 0.8}]
+    rect nwell $x0 $ynw $x1 [expr {$yntie + 0.6}]
+    tie ntap vdd pu [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $yntie
+
+    draw_channels $risers
+    draw_risers $risers $y0 [expr {$yntie + 0.6}]
+    global mode
+    if {$mode eq "blocks"} {
+        foreach {net x} $risers { label_pin $net m4 $x [expr {$yntie + 0.3}] }
+    }
+    return [list [expr {$x1 - $x0}] [expr {$yntie + 0.6 - $y0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+load chaos_core
+# ------------------------------------------------------------------------------
+# Transmission gate
+# ------------------------------------------------------------------------------
+proc draw_tgate {} {
+    load tgate
+    set risers {a 1.0 b 1.6 en 2.2 enb 2.8 vdd 3.4 vss 4.0}
+    set size [block tg 0 0 \
+        {{mn 0.6 0.13 b en a} {mnd 0.3 0.13 b enb b}} \
+        {{mp 0.6 0.13 b enb a} {mpd 0.3 0.13 b en b}} \
+        {vss en enb} {a b} {a b} {en enb vdd} $risers]
+    save tgate
+    return [list $risers $size]
+}
+
+# ------------------------------------------------------------------------------
+# Map cell
+# ------------------------------------------------------------------------------
+proc draw_map {} {
+    global map
+    load map_cell
+    set risers {vin 0.8 vout 1.4 vb 2.0 vdd 2.6 vss 3.2 source1 3.8 limited 4.4}
+    set size [block mc 0 2.4 \
+        [list [list m1 $map(m1_w) $map(m1_l) vout vin source1] \
+              [list m3 $map(m3_w) $map(m3_l) limited vin vout $map(m3_body)]] \
+        [list [list m2 $map(m2_w) $map(m2_l) vout vb vdd] \
+              [list m4 $map(m4_w) $map(m4_l) limited vb vdd]] \
+        {vss vin source1 - - -} {vdd vout limited source1} {vout limited vdd} {vb vdd} $risers]
+
+    # load resistor below the rows, body on its own guard ring
+    lassign $size width height
+    # terminals fall between the tie strip's pins
+    set rx [expr {17.9 + 2.0 * ceil(max(0.0, $width / 2.0 - 17.9) / 2.0)}]
+    set ry 1.0
+    place rhigh mc_r1 $rx $ry 90 w $map(r1_w) l $map(r1_l) bar 0 guard 1 doports 0
+    set half [expr {$map(r1_l) / 2.0 + 0.25}]
+    global pins track
+    reset_nets
+    set track(nd,vss) 3.4
+    set track(nd,source1) 4.6
+    pin source1 nd [expr {$rx - $half}] $ry
+    pin vss nd [expr {$rx + $half}] $ry
+    pin vss nd [expr {$rx + 1.0}] [expr {$ry + 0.81}] m1
+    draw_channels {source1 3.8 vss 3.2}
+    save map_cell
+    set width [expr {max($width, 2 * $rx)}]
+    return [list $risers [list $width [expr {$height + 2.4}]]]
+}
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+# The input pair, the latch NMOS and the latch PMOS are each split in two and
+# placed ABBA between dummies of the same size.
+proc draw_comparator {} {
+    load comparator
+    set risers {clk 0.8 clkb 1.4 strobe 2.0 out 2.6 outb 3.2 setb 3.8 seta 4.4
+                xn 5.0 yn 5.6 p 6.2 q 6.8 inp 7.4 inn 8.0 vss 8.6 vdd 9.2 tail 9.8
+                s1 10.4 s2 11.0}
+    set ndevs {
+        {mb1n 0.3 0.13 clkb clk vss}   {mb2n 0.6 0.13 strobe clkb vss}
+        {ms1n 0.3 0.13 out setb vss}   {ms2n 0.3 0.13 out outb vss}
+        {mv2n 0.6 0.13 setb yn vss}
+        {dl1 0.5 0.2 vss vss vss}      {mn3a 0.5 0.2 xn yn p}
+        {mn4a 0.5 0.2 yn xn q}         {mn4b 0.5 0.2 q xn yn}
+        {mn3b 0.5 0.2 p yn xn}         {dl2 0.5 0.2 vss vss vss}
+        {di1 1.0 0.5 vss vss vss}      {mi1a 1.0 0.5 p inp tail}
+        {mi2a 1.0 0.5 q inn tail}      {mi2b 1.0 0.5 tail inn q}
+        {mi1b 1.0 0.5 tail inp p}      {di2 1.0 0.5 vss vss vss}
+        {mt 2.0 0.13 tail strobe vss}
+        {mv1n 0.6 0.13 seta xn vss}
+        {ms3n 0.3 0.13 outb seta vss}  {ms4n 0.3 0.13 outb out vss}
+    }
+    set pdevs {
+        {mb1p 0.6 0.13 clkb clk vdd}   {mb2p 1.2 0.13 strobe clkb vdd}
+        {ms1p 0.6 0.13 s1 setb vdd}    {ms2p 0.6 0.13 out outb s1}
+        {mv2p 0.15 0.13 setb yn vdd}
+        {mr2 0.3 0.13 yn strobe vdd}   {mr4 0.3 0.13 q strobe vdd}
+        {dp1 0.5 0.2 vdd vdd vdd}      {mp5a 0.5 0.2 xn yn vdd}
+        {mp6a 0.5 0.2 yn xn vdd}       {mp6b 0.5 0.2 vdd xn yn}
+        {mp5b 0.5 0.2 vdd yn xn}       {dp2 0.5 0.2 vdd vdd vdd}
+        {mr3 0.3 0.13 p strobe vdd}    {mr1 0.3 0.13 xn strobe vdd}
+        {mv1p 0.15 0.13 seta xn vdd}
+        {ms3p 0.6 0.13 s2 seta vdd}    {ms4p 0.6 0.13 outb out s2}
+    }
+    set size [block cmp 0 0 $ndevs $pdevs \
+        {vss clk clkb setb outb yn xn inp inn strobe seta out} \
+        {vss clkb strobe out setb seta outb xn yn p q tail} \
+        {vdd clkb strobe s1 out setb yn q xn p seta s2 outb} \
+        {clk clkb setb outb yn strobe xn seta out vdd} $risers]
+    save comparator
+    return [list $risers $size]
+}
+
+# ------------------------------------------------------------------------------
+# Leaf blocks alone
+# ------------------------------------------------------------------------------
+if {$mode eq "blocks"} {
+    foreach cell {tgate map_cell comparator} proc {draw_tgate draw_map draw_comparator} {
+        puts "SIZE $cell [$proc]"
+        load $cell
+        gds write $cell.gds
+    }
+    quit -noprompt
+}

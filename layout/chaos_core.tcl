@@ -73,7 +73,8 @@ proc place {gen inst x y orient args} {
     # terminal positions from the generator's port labels
     load $child
     select top cell
-    set where {}
+    lassign [box values] bx1 by1 bx2 by2
+    set where [list bbox [list [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx2}] [expr {$y + $by2}]]]
     foreach name {D S G B} {
         if {![catch {findlabel $name}]} {
             lassign [box values] lx ly
@@ -89,6 +90,13 @@ proc place {gen inst x y orient args} {
     }
     select clear
     return $where
+}
+
+# Magic's load reads a saved cell back from the run folder, so a rerun would
+# paint over the last run's shapes: the old file is removed first.
+proc fresh {name} {
+    file delete -force $name.mag
+    load $name
 }
 
 proc label_pin {name layer x y} {
@@ -235,11 +243,9 @@ proc prow {tag x0 ytop devs} {
 # an NWell ring over nBuLay around it, tied to vdd
 proc iso {tag name w l d g s body x ybot} {
     set yc [expr {$ybot + $w / 2.0}]
-    place sg13_lv_nmos ${tag}_$name $x $yc "" w $w l $l nf 1 guard 1 \
-        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0
-    select cell ${tag}_$name
-    lassign [box values] bx1 by1 bx2 by2
-    select clear
+    set where [place sg13_lv_nmos ${tag}_$name $x $yc "" w $w l $l nf 1 guard 1 \
+        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]
+    lassign [dict get $where bbox] bx1 by1 bx2 by2
     set ix [expr {($bx2 - $bx1) / 2.0 + 0.12}]
     set iy [expr {($by2 - $by1) / 2.0 + 0.1}]
     set dx [expr {$l / 2.0 + 0.19}]
@@ -338,7 +344,7 @@ load chaos_core
 # Transmission gate
 # ------------------------------------------------------------------------------
 proc draw_tgate {} {
-    load tgate
+    fresh tgate
     set risers {a 1.0 b 1.6 en 2.2 enb 2.8 vdd 3.4 vss 4.0}
     set size [block tg 0 0 \
         {{mn 0.6 0.13 b en a} {mnd 0.3 0.13 b enb b}} \
@@ -353,7 +359,7 @@ proc draw_tgate {} {
 # ------------------------------------------------------------------------------
 proc draw_map {} {
     global map
-    load map_cell
+    fresh map_cell
     set risers {vin 0.8 vout 1.4 vb 2.0 vdd 2.6 vss 3.2 source1 3.8 limited 4.4}
     set size [block mc 0 2.4 \
         [list [list m1 $map(m1_w) $map(m1_l) vout vin source1] \
@@ -388,7 +394,7 @@ proc draw_map {} {
 # The input pair, the latch NMOS and the latch PMOS are each split in two and
 # placed ABBA between dummies of the same size.
 proc draw_comparator {} {
-    load comparator
+    fresh comparator
     set risers {clk 0.8 clkb 1.4 strobe 2.0 out 2.6 outb 3.2 setb 3.8 seta 4.4
                 xn 5.0 yn 5.6 p 6.2 q 6.8 inp 7.4 inn 8.0 vss 8.6 vdd 9.2 tail 9.8
                 s1 10.4 s2 11.0}

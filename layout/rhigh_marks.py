@@ -21,7 +21,9 @@ OVERLAP   = 0.18
 # ------------------------------------------------------------------------------
 # Magic writes rhigh with pSD and SalBlock only. The kit's PCell covers the
 # body and both heads with nSD and EXTBlock as well, and the LVS deck needs
-# EXTBlock to see a device, so both are added over the resistor's poly.
+# EXTBlock to see a device, so both are added over the body and its heads.
+# Magic draws no GatPoly under the body, so the heads alone would leave the
+# body bare and cut the rhigh down to two 0.18 um slivers (Rhi.a, Rhi.f).
 source, target = sys.argv[1], sys.argv[2]
 layout = db.Layout()
 layout.read(source)
@@ -33,8 +35,8 @@ for cell in layout.each_cell():
     body = db.Region(cell.shapes(index[POLYRES]))
     if body.is_empty():
         continue
-    poly = db.Region(cell.shapes(index[POLY])).interacting(body)
-    cover = poly.sized(grow)
+    heads = db.Region(cell.shapes(index[POLY])).interacting(body)
+    cover = (heads + body).merged().sized(grow)
     cell.shapes(index[NSD]).insert(cover)
     cell.shapes(index[EXTBLOCK]).insert(cover)
     marked += 1

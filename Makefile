@@ -51,12 +51,12 @@ build/netlist/chaos_core_drawn.spice: build/netlist/map_cell.spice build/netlist
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# The leaf blocks are drawn and written one GDS each; rhigh then gets the
-# layers that Magic leaves out.
+# Magic draws the blocks and the top cell; rhigh then gets the layers that
+# Magic leaves out. CORE_MODE=blocks writes the blocks alone, with port labels.
 layout: layout/chaos_core.tcl layout/rhigh_marks.py
 	mkdir -p build/layout
-	cd build/layout && CORE_MODE=blocks $(MAGIC) ../../layout/chaos_core.tcl
-	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/map_cell.gds build/layout/map_cell.gds
+	cd build/layout && $(MAGIC) ../../layout/chaos_core.tcl
+	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/chaos_core.gds build/layout/chaos_core.gds
 
 # ------------------------------------------------------------------------------
 # Map gate

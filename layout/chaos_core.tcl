@@ -23,7 +23,6 @@ set map(m3_body) source
 # Drawing rules
 # ------------------------------------------------------------------------------
 set pitch   0.6
-set gap     0.62
 set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
 
 # ------------------------------------------------------------------------------
@@ -40,8 +39,8 @@ proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}
 # the lower metal runs vertically, the upper one horizontally (Metal4 risers
 # the other way round).
 proc via {cut x y} {
-    array set below {via1 m1 via2 m2 via3 m3}
-    array set above {via1 m2 via2 m3 via3 m4}
+    array set below {via1 m1 via2 m2 via3 m3 via4 m4}
+    array set above {via1 m2 via2 m3 via3 m4 via4 m5}
     if {$cut eq "via1"} {
         rect m1 [expr {$x-0.11}] [expr {$y-0.16}] [expr {$x+0.11}] [expr {$y+0.16}]
         rect m2 [expr {$x-0.11}] [expr {$y-0.16}] [expr {$x+0.11}] [expr {$y+0.16}]
@@ -337,10 +336,6 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
 }
 
 # ------------------------------------------------------------------------------
-# Top cell
-# ------------------------------------------------------------------------------
-load chaos_core
-# ------------------------------------------------------------------------------
 # Transmission gate
 # ------------------------------------------------------------------------------
 proc draw_tgate {} {
@@ -434,13 +429,189 @@ proc draw_comparator {} {
 }
 
 # ------------------------------------------------------------------------------
-# Leaf blocks alone
+# Hold capacitor over its switch
 # ------------------------------------------------------------------------------
+# The switch is at x0 with its own x running along side (1, or -1 when
+# mirrored). The bottom plate takes vss from the switch's vss riser through a
+# Metal5 tab below the plate, because Via4 must stay 0.81 um from the MIM
+# (MIM.i). The top plate leaves on TopMetal1 over the plate's upper edge and
+# drops through TopVia1 and Via4 onto the switch's b riser.
+proc hold_cap {inst x0 side} {
+    global cap
+    set u0 -0.34
+    set y0 $cap(y)
+    set x [expr {$side > 0 ? $x0 + $u0 : $x0 - $u0 - $cap(size)}]
+    box $x $y0 $x $y0
+    magic::gencell sg13g2::cap_cmim $inst w $cap(w) l $cap(w)
+    select clear
+
+    # vss on the bottom plate
+    set xv [expr {$x0 + $side * 4.0}]
+    vwire m4 $xv 12.2 12.76
+    via via4 $xv 12.6
+    rect m5 [expr {$xv-0.16}] 12.44 [expr {$xv+0.16}] [expr {$y0+0.2}]
+
+    # b riser to the top plate
+    set xb [expr {$x0 + $side * 1.6}]
+    set yv [expr {$y0 + $cap(size) + 0.52}]
+    vwire m4 $xb 12.2 [expr {$yv + 0.96}]
+    rect m5 [expr {$xb-0.31}] [expr {$yv-0.31}] [expr {$xb+0.31}] [expr {$yv+0.96}]
+    via via4 $xb [expr {$yv + 0.7}]
+    pad via5 $xb $yv 0.31
+    rect m6 [expr {$xb-0.82}] [expr {$y0+3.0}] [expr {$xb+0.82}] [expr {$yv+0.82}]
+}
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+# The band is a set of Metal5 tracks across every block, each track one net,
+# with Via4 onto the blocks' risers. map II, S1, map I and S2 sit left of the
+# comparator's axis, S3 and the dummy map right of it as mirror images of S2
+# and map I. The comparator sits above, its inputs dropping on Metal4 between
+# C1 and C3, and its supplies reach the band on two Metal4 columns.
+set cap(w)    4.08
+set cap(size) 5.28
+set cap(y)    13.0
+
+proc band_track {net} {
+    global band
+    return [expr {3.0 + 0.6 * [lsearch $band $net]}]
+}
+
+proc tap {net x y} {
+    global taps
+    via via4 $x $y
+    lappend taps($net,$y) $x
+}
+
+proc draw_taps {} {
+    global taps
+    foreach key [array names taps] {
+        lassign [split $key ,] net y
+        hwire m5 $y [tcl::mathfunc::min {*}$taps($key)] [tcl::mathfunc::max {*}$taps($key)]
+    }
+}
+
+proc riser_tap {net risers pin x0 side} {
+    set x [expr {$x0 + $side * [dict get $risers $pin]}]
+    tap $net $x [band_track $net]
+    return $x
+}
+
+proc draw_top {tgate map comparator} {
+    global band taps
+    lassign $tgate tg_risers tg_size
+    lassign $map mc_risers mc_size
+    lassign $comparator cmp_risers cmp_size
+    set tgw [lindex $tg_size 0]
+    set mcw [lindex $mc_size 0]
+    set mch [lindex $mc_size 1]
+    fresh chaos_core
+    array unset taps
+
+    # block origins, axis between the comparator's input risers
+    set axis   [expr {1.0 + 2 * $mcw + 2 * $tgw + 4 * 1.0}]
+    set x_s2   [expr {$axis - 1.0 - $tgw}]
+    set x_map1 [expr {$x_s2 - 1.0 - $mcw}]
+    set x_s1   [expr {$x_map1 - 1.0 - $tgw}]
+    set x_map2 [expr {$x_s1 - 1.0 - $mcw}]
+    set x_s3   [expr {2 * $axis - $x_s2}]
+    set x_dum  [expr {2 * $axis - $x_map1}]
+    set x_cmp  [expr {$axis - ([dict get $cmp_risers inp] + [dict get $cmp_risers inn]) / 2.0}]
+    set y_cmp  [expr {$mch + 1.43}]
+
+    foreach {cell x orient} [list map_cell $x_map2 "" tgate $x_s1 "" map_cell $x_map1 "" \
+            tgate $x_s2 "" tgate $x_s3 h map_cell $x_dum h] {
+        box $x 0 $x 0
+        if {$orient eq ""} { getcell $cell child 0 0 parent $x 0 } else { getcell $cell $orient child 0 0 parent $x 0 }
+        select clear
+    }
+    box $x_cmp $y_cmp $x_cmp $y_cmp
+    getcell comparator child 0 0 parent $x_cmp $y_cmp
+    select clear
+
+    # hold capacitors
+    hold_cap c2 $x_s1 1
+    hold_cap c1 $x_s2 1
+    hold_cap c3 $x_s3 -1
+
+    # band
+    set band {vss vdd vb vref ph1 ph1b ph2 ph2b out1 out2 hold2 hold1}
+    foreach {x side vin vout vb vdd} [list $x_map2 1 hold2 out2 vb vdd $x_map1 1 hold1 out1 vb vdd \
+            $x_dum -1 vref_held "" vss vss] {
+        if {$vin eq "vref_held"} { set vin_net hold1 } else { set vin_net $vin }
+        set xv [expr {$x + $side * [dict get $mc_risers vin]}]
+        tap $vin $xv [band_track $vin_net]
+        if {$vout ne ""} { riser_tap $vout $mc_risers vout $x $side }
+        riser_tap $vb $mc_risers vb $x $side
+        riser_tap $vdd $mc_risers vdd $x $side
+        riser_tap vss $mc_risers vss $x $side
+    }
+    foreach {x side a b en enb} [list $x_s1 1 out1 hold2 ph1 ph1b $x_s2 1 out2 hold1 ph2 ph2b \
+            $x_s3 -1 vref vref_held ph2 ph2b] {
+        foreach {pin net} [list a $a en $en enb $enb vdd vdd vss vss] {
+            riser_tap $net $tg_risers $pin $x $side
+        }
+        # vref_held shares hold1's track height, mirrored across the axis
+        set y [band_track [expr {$b eq "vref_held" ? "hold1" : $b}]]
+        tap $b [expr {$x + $side * [dict get $tg_risers b]}] $y
+    }
+
+    # comparator inputs down to the band
+    set y_hold [band_track hold1]
+    foreach {pin net} {inp hold1 inn vref_held} {
+        set xc [expr {$x_cmp + [dict get $cmp_risers $pin]}]
+        vwire m4 $xc [expr {$y_hold - 0.16}] $y_cmp
+        tap $net $xc $y_hold
+    }
+
+    # comparator's own tracks, supplies down two columns to the band
+    set y_top [expr {$y_cmp + 30.0}]
+    foreach {pin net k} {clk strobe 0 out bit 1 vss vss 2 vdd vdd 3} {
+        set y [expr {$y_top + 0.6 * $k}]
+        tap $net [expr {$x_cmp + [dict get $cmp_risers $pin]}] $y
+        set level($net) $y
+    }
+    foreach {net dx} {vss 0.8 vdd 1.4} {
+        set xd [expr {$x_cmp - $dx}]
+        vwire m4 $xd [expr {[band_track $net] - 0.16}] [expr {$level($net) + 0.16}]
+        tap $net $xd [band_track $net]
+        tap $net $xd $level($net)
+    }
+    draw_taps
+
+    # ports in the schematic's order, then the probed nets
+    foreach net {ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss} {
+        if {$net in {strobe bit}} { set y $level($net) } else { set y [band_track $net] }
+        set key [lindex [array names taps $net,$y] 0]
+        label_pin $net m5 [tcl::mathfunc::min {*}$taps($key)] $y
+    }
+    foreach net {hold1 hold2 out1 out2 vref_held} {
+        set y [band_track [expr {$net eq "vref_held" ? "hold1" : $net}]]
+        set x [tcl::mathfunc::min {*}$taps($net,$y)]
+        box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+        label $net c m5
+    }
+    save chaos_core
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+set tgate      [draw_tgate]
+set map_cell   [draw_map]
+set comparator [draw_comparator]
 if {$mode eq "blocks"} {
-    foreach cell {tgate map_cell comparator} proc {draw_tgate draw_map draw_comparator} {
-        puts "SIZE $cell [$proc]"
+    foreach cell {tgate map_cell comparator} {
+        puts "SIZE $cell [set $cell]"
         load $cell
         gds write $cell.gds
     }
-    quit -noprompt
+} else {
+    draw_top $tgate $map_cell $comparator
+    load chaos_core
+    select top cell
+    puts "CORE [box values]"
+    gds write chaos_core.gds
 }
+quit -noprompt

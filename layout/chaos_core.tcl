@@ -5,8 +5,9 @@
 # ------------------------------------------------------------------------------
 # Map cell sizes
 # ------------------------------------------------------------------------------
-# Widths and lengths in um, as in the map cell schematic. M3's body is tied to
-# its source ("source") or to its gate ("gate") inside an isolated p-well.
+# Widths and lengths in um, as in the map cell schematic. M3's body is either
+# tied to its source inside an isolated p-well ("source") or left on the
+# substrate ("vss").
 set map(m1_w)   1.8
 set map(m1_l)   0.15
 set map(m2_w)   0.26
@@ -268,12 +269,8 @@ proc iso {tag name w l d g s body x ybot} {
     rect m2 [expr {$x-0.45}] [expr {$yg-0.15}] [expr {$x-0.25}] [expr {$yg+0.15}]
     pin $g nd [expr {$x-0.35}] $yg
 
-    if {$body eq "source"} {
-        rect m1 [expr {$x+0.13}] [expr {$yc-0.5}] [expr {$x+$ix-0.5}] [expr {$yc+0.5}]
-    } else {
-        set yt [expr {$yc + $w / 2.0 + 0.22}]
-        rect m1 [expr {$x-0.13}] $yt [expr {$x+0.13}] [expr {$yc+$iy-0.4}]
-    }
+    # body strap from the source to the well's guard ring
+    rect m1 [expr {$x+0.13}] [expr {$yc-0.5}] [expr {$x+$ix-0.5}] [expr {$yc+0.5}]
     set yt [expr {$yc + $w / 2.0 + 0.22}]
     rect m1 [expr {$x-0.3}] [expr {$yt-0.08}] [expr {$x+0.3}] [expr {$yt+0.08}]
     foreach {net sx} [list $d -$dx $s $dx] {
@@ -340,7 +337,7 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
 # ------------------------------------------------------------------------------
 proc draw_tgate {} {
     fresh tgate
-    set risers {a 1.0 b 1.6 en 2.2 enb 2.8 vdd 3.4 vss 4.0}
+    set risers {a 1.0 en 1.6 enb 2.2 vdd 2.8 b 3.4 vss 4.0}
     set size [block tg 0 0 \
         {{mn 0.6 0.13 b en a} {mnd 0.3 0.13 b enb b}} \
         {{mp 0.6 0.13 b enb a} {mpd 0.3 0.13 b en b}} \
@@ -355,10 +352,15 @@ proc draw_tgate {} {
 proc draw_map {} {
     global map
     fresh map_cell
+    switch $map(m3_body) {
+        source  { set m3_well source }
+        vss     { set m3_well "" }
+        default { error "map(m3_body) must be source or vss" }
+    }
     set risers {vin 0.8 vout 1.4 vb 2.0 vdd 2.6 vss 3.2 source1 3.8 limited 4.4}
     set size [block mc 0 2.4 \
         [list [list m1 $map(m1_w) $map(m1_l) vout vin source1] \
-              [list m3 $map(m3_w) $map(m3_l) limited vin vout $map(m3_body)]] \
+              [list m3 $map(m3_w) $map(m3_l) limited vin vout $m3_well]] \
         [list [list m2 $map(m2_w) $map(m2_l) vout vb vdd] \
               [list m4 $map(m4_w) $map(m4_l) limited vb vdd]] \
         {vss vin source1 - - -} {vdd vout limited source1} {vout limited vdd} {vb vdd} $risers]
@@ -436,7 +438,7 @@ proc draw_comparator {} {
 # Metal5 tab below the plate, because Via4 must stay 0.81 um from the MIM
 # (MIM.i). The top plate leaves on TopMetal1 over the plate's upper edge and
 # drops through TopVia1 and Via4 onto the switch's b riser.
-proc hold_cap {inst x0 side} {
+proc hold_cap {inst x0 side risers} {
     global cap
     set u0 -0.34
     set y0 $cap(y)
@@ -446,13 +448,13 @@ proc hold_cap {inst x0 side} {
     select clear
 
     # vss on the bottom plate
-    set xv [expr {$x0 + $side * 4.0}]
+    set xv [expr {$x0 + $side * [dict get $risers vss]}]
     vwire m4 $xv 12.2 12.76
     via via4 $xv 12.6
     rect m5 [expr {$xv-0.16}] 12.44 [expr {$xv+0.16}] [expr {$y0+0.2}]
 
     # b riser to the top plate
-    set xb [expr {$x0 + $side * 1.6}]
+    set xb [expr {$x0 + $side * [dict get $risers b]}]
     set yv [expr {$y0 + $cap(size) + 0.52}]
     vwire m4 $xb 12.2 [expr {$yv + 0.96}]
     rect m5 [expr {$xb-0.31}] [expr {$yv-0.31}] [expr {$xb+0.31}] [expr {$yv+0.96}]
@@ -510,8 +512,8 @@ proc draw_top {tgate map comparator} {
     array unset taps
 
     # block origins, axis between the comparator's input risers
-    set axis   [expr {1.0 + 2 * $mcw + 2 * $tgw + 4 * 1.0}]
-    set x_s2   [expr {$axis - 1.0 - $tgw}]
+    set axis   [expr {1.0 + 2 * $mcw + 2 * $tgw + 3 * 1.0 + 2.0}]
+    set x_s2   [expr {$axis - 2.0 - $tgw}]
     set x_map1 [expr {$x_s2 - 1.0 - $mcw}]
     set x_s1   [expr {$x_map1 - 1.0 - $tgw}]
     set x_map2 [expr {$x_s1 - 1.0 - $mcw}]
@@ -531,12 +533,13 @@ proc draw_top {tgate map comparator} {
     select clear
 
     # hold capacitors
-    hold_cap c2 $x_s1 1
-    hold_cap c1 $x_s2 1
-    hold_cap c3 $x_s3 -1
+    hold_cap c2 $x_s1 1 $tg_risers
+    hold_cap c1 $x_s2 1 $tg_risers
+    hold_cap c3 $x_s3 -1 $tg_risers
 
     # band
-    set band {vss vdd vb vref ph1 ph1b ph2 ph2b out1 out2 hold2 hold1}
+    # each hold track has a static net or a gap on either side
+    set band {ph1 ph1b ph2 ph2b out1 vdd out2 vss hold2 vb vref - hold1}
     foreach {x side vin vout vb vdd} [list $x_map2 1 hold2 out2 vb vdd $x_map1 1 hold1 out1 vb vdd \
             $x_dum -1 vref_held "" vss vss] {
         if {$vin eq "vref_held"} { set vin_net hold1 } else { set vin_net $vin }
@@ -557,12 +560,17 @@ proc draw_top {tgate map comparator} {
         tap $b [expr {$x + $side * [dict get $tg_risers b]}] $y
     }
 
-    # comparator inputs down to the band
+    # comparator inputs down to the band, spread apart below the comparator
     set y_hold [band_track hold1]
-    foreach {pin net} {inp hold1 inn vref_held} {
+    set y_jog  [expr {$y_cmp - 1.4}]
+    foreach {pin net side} {inp hold1 -1 inn vref_held 1} {
         set xc [expr {$x_cmp + [dict get $cmp_risers $pin]}]
-        vwire m4 $xc [expr {$y_hold - 0.16}] $y_cmp
-        tap $net $xc $y_hold
+        set xd [expr {$axis + $side * 1.2}]
+        vwire m4 $xc [expr {$y_jog - 0.16}] $y_cmp
+        tap $net.jog $xc $y_jog
+        tap $net.jog $xd $y_jog
+        vwire m4 $xd [expr {$y_hold - 0.16}] [expr {$y_jog + 0.16}]
+        tap $net $xd $y_hold
     }
 
     # comparator's own tracks, supplies down two columns to the band

@@ -173,3 +173,39 @@ C {devices/lab_pin.sym} 3680 600 0 0 {name=l106 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3720 600 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {mirror of MS2N} 3780 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=MDI1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 870 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 900 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 930 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 900 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {dummy at the end of the MI1/MI2 finger group, keeps the outer fingers' surroundings equal} 1380 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 900 0 0 {name=MDI2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 870 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 900 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 930 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 900 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {as MDI1, at the other end} 1980 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=MDL1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 870 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 930 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 900 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {dummy at the end of the MN3/MN4 finger group} 2580 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 900 0 0 {name=MDL2 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 870 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3080 900 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 930 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 900 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {as MDL1, at the other end} 3180 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 900 0 0 {name=MDP1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3720 870 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 900 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3720 930 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3720 900 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {dummy at the end of the MP5/MP6 finger group} 3780 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 900 0 0 {name=MDP2 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4320 870 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4280 900 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4320 930 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4320 900 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {as MDP1, at the other end} 4380 840 0 0 0.2 0.2 {}

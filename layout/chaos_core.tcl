@@ -24,6 +24,12 @@ set map(m3_body) source
 # Drawing rules
 # ------------------------------------------------------------------------------
 set pitch   0.6
+
+# Height up to which each block's risers run: the top-level tracks of the
+# switches and map cells lie below 10.6 um, the comparator's below 3.8 um.
+set reach(tg)  10.6
+set reach(mc)  10.6
+set reach(cmp) 3.8
 set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
 
 # ------------------------------------------------------------------------------
@@ -137,7 +143,7 @@ proc crowded {x list} {
 }
 
 proc draw_channels {risers} {
-    global pins track
+    global pins track riser_top
     array set col $risers
     foreach key [array names track] {
         lassign [split $key ,] chan net
@@ -155,6 +161,7 @@ proc draw_channels {risers} {
         }
         if {[info exists col($net)]} {
             via via3 $col($net) $y
+            if {![info exists riser_top($net)] || $riser_top($net) < $y} { set riser_top($net) $y }
             lappend xs $col($net)
         }
         if {[llength $xs] > 1} {
@@ -163,8 +170,18 @@ proc draw_channels {risers} {
     }
 }
 
-proc draw_risers {risers y1 y2} {
-    foreach {net x} $risers { vwire m4 $x $y1 $y2 }
+# A riser ends at its top via or at the block's reach, whichever is higher,
+# because the unused length above only adds coupling to its neighbours.
+proc draw_risers {risers y1 reach} {
+    global riser_top
+    set ends {}
+    foreach {net x} $risers {
+        set y2 $reach
+        if {[info exists riser_top($net)]} { set y2 [expr {max($y2, $riser_top($net) + 0.16)}] }
+        vwire m4 $x $y1 $y2
+        lappend ends $net $y2
+    }
+    return $ends
 }
 
 proc reset_nets {} {
@@ -297,8 +314,9 @@ proc tie {kind net chan x1 x2 y} {
 # Returns the block's width and height. Channel lists name the nets of each
 # channel from the bottom up; risers pair a net with its Metal4 column.
 proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
-    global pitch
+    global pitch riser_top reach
     reset_nets
+    array unset riser_top
     set nw [lindex [lsort -real -decreasing [lmap d $ndevs {lindex $d 1}]] 0]
     set pw [lindex [lsort -real -decreasing [lmap d $pdevs {lindex $d 1}]] 0]
 
@@ -324,10 +342,10 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
     tie ntap vdd pu [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $yntie
 
     draw_channels $risers
-    draw_risers $risers $y0 [expr {$yntie + 0.6}]
+    set ends [draw_risers $risers $y0 $reach($tag)]
     global mode
     if {$mode eq "blocks"} {
-        foreach {net x} $risers { label_pin $net m4 $x [expr {$yntie + 0.3}] }
+        foreach {net x} $risers { label_pin $net m4 $x [expr {[dict get $ends $net] - 0.15}] }
     }
     return [list [expr {$x1 - $x0}] [expr {$yntie + 0.6 - $y0}]]
 }
@@ -439,7 +457,8 @@ proc draw_comparator {} {
 # (MIM.i). The top plate leaves on TopMetal1 over the plate's upper edge and
 # drops through TopVia1 and Via4 onto the switch's b riser.
 proc hold_cap {inst x0 side risers} {
-    global cap
+    global cap reach
+    set y_riser [expr {$reach(tg) - 0.2}]
     set u0 -0.34
     set y0 $cap(y)
     set x [expr {$side > 0 ? $x0 + $u0 : $x0 - $u0 - $cap(size)}]
@@ -449,14 +468,14 @@ proc hold_cap {inst x0 side risers} {
 
     # vss on the bottom plate
     set xv [expr {$x0 + $side * [dict get $risers vss]}]
-    vwire m4 $xv 12.2 12.76
+    vwire m4 $xv $y_riser 12.76
     via via4 $xv 12.6
     rect m5 [expr {$xv-0.16}] 12.44 [expr {$xv+0.16}] [expr {$y0+0.2}]
 
     # b riser to the top plate
     set xb [expr {$x0 + $side * [dict get $risers b]}]
     set yv [expr {$y0 + $cap(size) + 0.52}]
-    vwire m4 $xb 12.2 [expr {$yv + 0.96}]
+    vwire m4 $xb $y_riser [expr {$yv + 0.96}]
     rect m5 [expr {$xb-0.31}] [expr {$yv-0.31}] [expr {$xb+0.31}] [expr {$yv+0.96}]
     via via4 $xb [expr {$yv + 0.7}]
     pad via5 $xb $yv 0.31
@@ -574,7 +593,7 @@ proc draw_top {tgate map comparator} {
     }
 
     # comparator's own tracks, supplies down two columns to the band
-    set y_top [expr {$y_cmp + 30.0}]
+    set y_top [expr {$y_cmp + 1.6}]
     foreach {pin net k} {clk strobe 0 out bit 1 vss vss 2 vdd vdd 3} {
         set y [expr {$y_top + 0.6 * $k}]
         tap $net [expr {$x_cmp + [dict get $cmp_risers $pin]}] $y

@@ -159,7 +159,9 @@ proc draw_channels {risers} {
                 lappend xs $x
             }
         }
-        if {[info exists col($net)]} {
+        # a track with no pins of its own (M3 on the substrate leaves one)
+        # takes no via, which would be a lone Metal3 pad under M3.d
+        if {[info exists col($net)] && [llength $xs] > 0} {
             via via3 $col($net) $y
             if {![info exists riser_top($net)] || $riser_top($net) < $y} { set riser_top($net) $y }
             lappend xs $col($net)

@@ -51,7 +51,26 @@ The figures below come from `signoff run signoff/texalo.toml` on the schematic n
 
 The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 43 ones in 300 bits, a residual against the DC map of 25 mV rms (90 mV at worst, 74 mV in the worst 100 mV bin), and 1.20 ns from the slicer's decision to ph2 rising. That bench (`signoff sim signoff/texalo.toml loop --corner tt`, 320 cycles with the map ramp, one ngspice thread) took 1008 s of CPU time. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold, and codes 1, 3 and 5 pass at ff_hot (map gate in the clean-clone CI run). At ff_hot the loop bench gives only 2 ones in 300 bits at code 3, which the gate does not predict; that is open. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
 
-## 3. Use
+## 3. Layout
+
+chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track. Map II, S1, map I and S2 are placed left of the comparator's input axis. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
+
+![chaos_core layout](doc/chaos_core.png)
+
+The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay, and "vss" leaves it on the substrate. Both pass DRC, and each matches a schematic with the same body.
+
+The figures below come from `signoff run -j 2 signoff/core.toml` on the extracted core, with the map cell of this commit.
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DRC, kit's KLayout deck | no errors | 0 | | | met |
+| LVS | match | 63 devices and 10 ports | | | met |
+| core_spread (mV) | 400 or more | 389 | 236 | 485 | open |
+| planted fault core_inputs_crossed | caught | by LVS | | | met |
+
+The core measures 129.2 x 58.9 um (7614 um2) and carries 338 fF of extracted wiring capacitance. The run took 191 s of CPU time and 124 s of wall time on two cores. The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
+
+## 4. Use
 
 The project needs the `signoff` command, which is its sign-off. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, python3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
@@ -65,6 +84,6 @@ The tests build the netlists, run the unit tests and the map gate, and run `sign
 
 `bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints.
 
-## 4. Documents
+## 5. Documents
 
 The design failures met so far, with their causes and fixes, are in `doc/failure_notes.rst`. The design review findings and the run that covers each are in `doc/design_review.rst`.

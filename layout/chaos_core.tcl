@@ -24,13 +24,13 @@ set map(m3_body) source
 # Drawing rules
 # ------------------------------------------------------------------------------
 set pitch   0.6
+set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
 
 # Height up to which each block's risers run: the top-level tracks of the
 # switches and map cells lie below 10.6 um, the comparator's below 3.8 um.
 set reach(tg)  10.6
 set reach(mc)  10.6
 set reach(cmp) 3.8
-set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
 
 # ------------------------------------------------------------------------------
 # Primitives

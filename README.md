@@ -57,7 +57,7 @@ chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` write
 
 ![chaos_core layout](doc/chaos_core.png)
 
-The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay, and "vss" leaves it on the substrate. Both pass DRC, and each matches a schematic with the same body.
+The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay, and "vss" leaves it on the substrate. Both pass DRC. With "vss", LVS was run against a copy of the schematic with M3's body at vss, and matched.
 
 The figures below come from `signoff run -j 2 signoff/core.toml` on the extracted core, with the map cell of this commit.
 
@@ -68,7 +68,7 @@ The figures below come from `signoff run -j 2 signoff/core.toml` on the extracte
 | core_spread (mV) | 400 or more | 389 | 236 | 485 | open |
 | planted fault core_inputs_crossed | caught | by LVS | | | met |
 
-The core measures 129.2 x 58.9 um (7614 um2) and carries 338 fF of extracted wiring capacitance. The run took 191 s of CPU time and 124 s of wall time on two cores. The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
+The core measures 129.2 x 58.9 um (7614 um2) and carries 338 fF of extracted wiring capacitance. The run took 196 s of CPU time and 127 s of wall time on two cores, and ends SIGNOFF OPEN with core_spread on the pending list. The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
 
 ## 4. Use
 

@@ -4,6 +4,7 @@
 
 export PDK      ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE      ?= python3
 
 CELLS    := map_cell tgate comparator nonoverlap vb_ladder
 SCHEMS   := $(wildcard $(CELLS:%=xschem/%.sch))
@@ -99,8 +100,11 @@ loop: setup netlist
 unit: setup
 	PYTHONPATH=python python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist
+# The drawn core draws no TopMetal2.
+signoff: netlist layout
 	signoff run signoff/texalo.toml
+	signoff run signoff/core.toml
+	$(MAKE) --no-print-directory rules GDS=build/layout/chaos_core.gds TOP=chaos_core ABSENT=TopMetal2
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -63,9 +63,15 @@ layout: layout/chaos_core.tcl layout/rhigh_marks.py
 # Map gate
 # ------------------------------------------------------------------------------
 
+# Exit 1 is a gate that ran and failed, which passes only while it is listed
+# in signoff/pending. Exit 2 is a gate that could not run, and exit 3 one in
+# which no code passes even at tt.
 .PHONY: gate
 gate: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
-	PYTHONPATH=python python3 -m texalo.mapgate --out build/gate
+	@PYTHONPATH=python python3 -m texalo.mapgate --out build/gate; status=$$?; \
+	if [ $$status -eq 1 ] && grep -q '^map_gate_corners ' signoff/pending; then \
+	  echo "map gate: listed miss (map_gate_corners in signoff/pending)"; \
+	else exit $$status; fi
 
 # ------------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI

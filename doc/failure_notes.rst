@@ -124,3 +124,68 @@ of the stops inside the kit's models was not found. Three runs of the clean-clon
 sign-off still stop this way with trapezoidal integration (period samples 4
 and 9 at tt, at node clk; offset sample 14 at tt, at node sel0). They stay open
 and are listed in the pending file.
+
+8. One select code at every corner
+==================================
+
+The gate now judges every corner (worst-of-50-starts exponent of 0.3 nat/cycle
+or more, out_1 spread of 500 mV or more, the rarer bit at 20 % or more for
+every start, no period of 8 or fewer), needs one neighbouring code at every
+corner, and needs nine of ten mismatch samples of the cell and ladder at tt.
+Three families of sizings were tried. Each was searched by sweeping the cell's
+DC map at the three corners and iterating it as the gate does (scripts outside
+the project), and the best of each was then run through ``make gate``.
+
+The following table lists the attempts and their best figures.
+
+======= ========================================= ====================================================================
+Attempt Family                                    Best result
+======= ========================================= ====================================================================
+1       First cut, vb near vss from the           Code 3 passes at tt and ff_hot only. At ss_cold every code is
+        passive ladder (M1 1.8/0.15, R1 0.5/31.5, periodic: the vertex output (0.33 to 0.38 V) lies below M1's
+        M2 0.26/4.4, M3 4.2/0.14 body at source,  knee (0.39 V). Mismatch at tt: 3 of 10 samples pass
+        M4 0.47/4.4)                              (``make gate`` on the first cut with the new conditions).
+2       M2 and M4 at a constant overdrive         Periodic at every corner for overdrives of 0.45 to 0.65 V (M2's
+        (vb = vdd less the PMOS threshold less    Vsd exceeds its overdrive over most of the orbit, so the falling
+        a fixed overdrive), M1 4/0.15, R1 44 to   branch becomes a cliff and the map a step map with stable period-3
+        52 um, M4 1.2/4.4                         orbits, exponent -0.1 to -3 nat/cycle).
+3       Tent regime: vb near vss, M1 8/0.15 with  Period-3 windows at all corners (exponent near zero with the rarer
+        body at gate, R1 up to 55 um, M3 2.5      bit at 33 %): the falling branch is gentle just below the flat top,
+        body at source                            because M1's knee and M2's triode curve both flatten it there, and
+                                                  the orbit's upper point lands on that gentle part.
+4       Reference-fed ladder (MN1's VGS over      Code 1 passes at all three corners (tt 0.43, ss_cold 0.39, ff_hot
+        rhigh), M2 a short current-source load,   0.61 nat/cycle; spread 1.0, 0.96 and 0.73 V), with neighbours at tt
+        M1 8.66/0.43, R1 0.5/83.25, M3 4.795/0.13 (code 0) and ff_hot (codes 2, 3) but none at ss_cold (code 2 at
+        body at gate, M4 3.29/0.29; searched      0.27 nat/cycle). Mismatch at tt: 4 of 10 samples pass. Sizes
+        with the ladder in the loop of the        moved by 1 to 2 % lose the pass at one of the three corners in
+        search                                    about half of the trials. In the loop (loop bench, schematic)
+                                                  hold1 stays between 0.23 and 0.36 V at ss_cold and between 0.23 and
+                                                  0.49 V at ff_hot with no ones, and a sample misses the DC map by
+                                                  467 and 432 mV.
+======= ========================================= ====================================================================
+
+Cause: the room for the orbit at ss_cold is the span from M1's knee to the
+supply, about 0.8 V at 1.08 V. The spread is about the falling slope times
+the follower drop, the drop is 0.2 V larger at ss_cold than at ff_hot for
+every width and body of M3 (0.45 against 0.25 V at 2 um, 0.34 against 0.12 V
+at 20 um, body at source), and the falling slope must stay at 1.6 or more for
+chaos. So the slope at ff_hot must be 2.5 to 3 times that at ss_cold, while R1
+(rhigh, 1700 against 1020 Ohm/sq and -2300 ppm/K) gives a factor of 2 and
+M2's resistance works against it unless M2 leaves triode, which turns the
+falling branch into a cliff. Every map found is a smooth unimodal map inside a
+narrow chaotic window between periodic windows, so the neighbour and
+mismatch conditions fail.
+
+Attempt 4 also shows why a DC map that passes the gate is not enough. Its
+input capacitance reaches 61 fF at 0.3 V (the Miller term of the steep branch,
+printed by the gate) against the 25 fF hold capacitor, and its current-source
+load settles a 0.7 V step slowly, so the loop does not follow the DC map. Its
+ladder current also fell at ss_cold (2.07 against 2.75 uA at tt).
+
+Fix: none found. The first cut is kept, with its passive ladder (ladder
+current 1.70, 1.13 and 2.27 uA at tt, ss_cold and ff_hot), because it is the
+only sizing whose loop follows its map at tt. The map gate's conditions at
+ss_cold, its neighbour and its mismatch condition stay open and listed. A
+sizing that meets them needs a falling branch whose slope rises by a factor of
+2.5 to 3 from ss_cold to ff_hot while staying linear, which this cell does not
+give.

@@ -258,7 +258,8 @@ def main(argv=None):
             mismatch.append(r.passed)
             lines.append(describe(f"seed {seed}", r))
     except DataError as error:
-        sys.exit(f"map gate: {error}")
+        print(f"map gate: {error}", file=sys.stderr)
+        return 2
 
     typical_codes = sorted(passing.get("tt", ()))
     common = sorted(set.intersection(*passing.values()))
@@ -269,6 +270,8 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "result.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    if not typical_codes:
+        return 3
     return 0 if passed else 1
 
 

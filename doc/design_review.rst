@@ -10,7 +10,11 @@ The plan was reviewed before design work by reading and hand calculation.
 The table below keeps each finding with its failing case, severity, the fix
 taken or the reason for none, and the test or run that covers it. A covering
 run that belongs to a later stage is named as such. Findings R1 to R3 come
-from a second reading of the plan.
+from a second reading of the plan. Cases C1 to C5 come from the review of the
+first cut at typical, and findings F1 to F4 from the review of a changed map
+cell and bias (a reference-fed ladder and a current-source load), which was
+reviewed by working cases at ss_cold and ff_hot with scratch decks and then
+withdrawn.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +114,67 @@ from a second reading of the plan.
      - The gate prints M4's peak current and needs 3.6 uA or less at tt. R1
        holds M1's full-input current within what M2 and M4 supply.
      - ``make gate`` (3.14 uA at code 3).
+   * - C1
+     - No code is chaotic at ss_cold: the vertex output (0.33 to 0.38 V) lies
+       below M1's knee, so the orbit reaches the flat top.
+     - Blocking at ss_cold
+     - Four families of sizings were tried (failure notes, section 8). None
+       keeps one code chaotic at all corners with a neighbour and with mismatch
+       while the loop follows its map. Open.
+     - ``make gate`` at every corner, listed in the pending file.
+   * - C2
+     - The orbit splits into two bands, so hold1 sees 14 % ones at tt and
+       0.7 % at ff_hot.
+     - Blocking for the function rows
+     - The gate needs the rarer bit at 20 % or more for every start alone. The
+       loop bench prints the ones at every corner.
+     - ``make gate``, loop bench (ones).
+   * - C3
+     - Mismatch runs stop with "timestep too small" at the self-timed strobe
+       fall.
+     - Blocking for the period and offset rows
+     - The strobe now falls a fixed number of gate delays after the ph2 rise,
+       not at the end of an rhigh ramp (failure notes, section 9).
+     - The whole CI run, with no stopped simulation.
+   * - C4
+     - The loop bench took 565 CPU s for 320 cycles, mostly in two ladders
+       that never switch.
+     - Threatens the CI time
+     - The map is taken from a DC sweep before the transient, and the map
+       copy and its ladder leave the transient.
+     - Loop bench CPU time in the README.
+   * - C5
+     - The loop misses its DC map by 25 mV rms at tt, because hold1 floats
+       while the map's input capacitance couples out_1 back onto it.
+     - Degrades the exponent estimate
+     - The gate prints the cell's input capacitance with its Miller term
+       (7 to 29 fF at tt against the 25 fF hold capacitor). The budget of
+       10 mV rms is not met. Open.
+     - Loop bench residual at every corner.
+   * - F1
+     - With the changed cell, a map output cannot settle in one phase: M2
+       supplies 0.22 uA at ss_cold, so a 1 V rising step onto 70 to 120 fF
+       reaches 0.57 V of 1.08 V in 46.5 ns. The loop falls into a period of
+       1 to 8 at every corner although its DC map is chaotic.
+     - Blocking
+     - The change was withdrawn and the first cut kept.
+     - Loop bench at ss_cold and ff_hot on the changed cell (failure notes,
+       section 8).
+   * - F2
+     - The changed cell's default code passes 4 of 10 mismatch samples at tt
+       and has no neighbour at ss_cold.
+     - Blocking for the period row
+     - Withdrawn with F1.
+     - ``make gate``.
+   * - F3
+     - The start-up pull-down MNS sinks as much as the mirror MPX sources, so
+       the start-up device injects a third of a unit at ff_hot.
+     - Moderate
+     - Withdrawn with F1.
+     - Review decks only.
+   * - F4
+     - The ladder current moved from 2.07 to 4.58 uA and the limiter peak from
+       1.67 to 4.91 uA between ss_cold and ff_hot.
+     - Moderate
+     - Withdrawn with F1.
+     - ``make gate`` (limiter peak), bias_startup bench.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# post.py  Figures of the loop, startup and period testbenches
+# post.py  Figures of the startup and period testbenches
 # ==============================================================================
 
 import os
@@ -10,32 +10,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from texalo import loop                      # noqa: E402
-from texalo.lyapunov import estimate         # noqa: E402
 from texalo.period import smallest_period    # noqa: E402
 from texalo.records import DataError, Record  # noqa: E402
 
-WARMUP        = 20
-CYCLES        = 300
-PAIR_CHECK    = 0.150      # the loop misses the DC map by up to 90 mV at tt
 PERIOD_MATCH  = 0.001
 
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def loop_figures(folder, vdd):
-    record = Record(folder / "loop.dat")
-    table = loop.ramp_map(record)
-    hold1, hold2, bit = loop.samples(record, WARMUP, CYCLES)
-    result = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
-    show("bad_bits", loop.bad_bits(hold1[:-1], bit, vdd))
-    show("ones", int((bit > vdd / 2).sum()))
-    show("spread_mv", 1e3 * loop.spread(hold2))
-    for name in ("lyapunov", "lyapunov_sem", "residual_rms_mv", "residual_max_mv",
-                 "residual_bin_worst_mv"):
-        show(name, getattr(result, name))
-    show("decision_margin_ns", 1e9 * loop.decision_margin(record, WARMUP, CYCLES, vdd))
 
 
 def startup_figures(folder, vdd):
@@ -54,7 +36,7 @@ def period_figures(folder, vdd):
     show("period", period)
 
 
-FIGURES = {"loop": loop_figures, "startup": startup_figures, "period": period_figures}
+FIGURES = {"startup": startup_figures, "period": period_figures}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:

@@ -1,20 +1,18 @@
 * ==============================================================================
-* stimulus.spice  Host drive of the whole circuit at select code 3
+* stimulus.spice  Host drive of the whole circuit at the default code
 * ==============================================================================
 
-.include $ROOT/spice/texalo.spice
+.include ../spice/texalo.spice
+.include select_code.spice
 
 * ------------------------------------------------------------------------------
-* Supply, clock, reference and select code
+* Supply, clock and reference
 * ------------------------------------------------------------------------------
 vsupply vdd 0 {vdd}
 vclock  clock_source 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 49.9n 100n)
 rclock  clock_source clk 1k
 vref    vref_source 0 {vdd/2}
 rref    vref_source vref 1k
-rsel0   vdd sel0 1k
-rsel1   vdd sel1 1k
-rsel2   0   sel2 1k
 
 * Pin and wire capacitance of the host's drive
 cclock  clk  0 20f

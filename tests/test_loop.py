@@ -232,34 +232,3 @@ def test_missing_latch_column_refused(tmp_path):
     write_wrdata(path, ["time", STROBE, PH2], [time, 0 * time, 0 * time])
     with pytest.raises(DataError, match="no column"):
         decision_margin(Record(path), 0, 1, VDD)
-
-
-# ------------------------------------------------------------------------------
-# Map from the ramped copy
-# ------------------------------------------------------------------------------
-
-def ramp_record(path, sweep, output):
-    time = np.linspace(0, 32e-6, len(sweep))
-    write_wrdata(path, ["time", "v(sweep)", "v(map_out)"], [time, sweep, output])
-    return Record(path)
-
-
-def test_ramp_map_known_v(tmp_path):
-    sweep = np.linspace(0, 1.35, 2001)
-    output = np.where(sweep < 0.6, 1.2 - 1.5 * sweep, 0.3 + 0.5 * (sweep - 0.6))
-    table = loop.ramp_map(ramp_record(tmp_path / "ramp.dat", sweep, output))
-    assert table.value(0.2) == pytest.approx(0.9, abs=1e-4)
-    assert table.slope(0.3) == pytest.approx(-1.5, rel=1e-3)
-    assert table.slope(1.0) == pytest.approx(0.5, rel=1e-3)
-
-
-def test_ramp_map_falling_sweep_refused(tmp_path):
-    sweep = np.linspace(1.35, 0, 2001)
-    with pytest.raises(DataError):
-        loop.ramp_map(ramp_record(tmp_path / "ramp.dat", sweep, sweep))
-
-
-def test_ramp_map_short_sweep_refused(tmp_path):
-    sweep = np.linspace(0, 0.3, 2001)
-    with pytest.raises(DataError):
-        loop.ramp_map(ramp_record(tmp_path / "ramp.dat", sweep, sweep))

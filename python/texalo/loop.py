@@ -4,7 +4,6 @@
 
 import numpy as np
 
-from texalo.maptable import MapTable
 from texalo.records import DataError, Record, hold_samples
 
 # ------------------------------------------------------------------------------
@@ -22,16 +21,6 @@ BIT   = "v(bit)"
 
 SLICE_MARGIN = 0.030       # bits closer to vref than this are not judged
 MINORITY     = 30          # fewer of either bit value fails every bit
-
-
-def ramp_map(record, step=1e-3):
-    """Map table on a regular grid from the slowly ramped map copy."""
-    sweep = record.sample("v(sweep)", record.time)
-    output = record.sample("v(map_out)", record.time)
-    if np.any(np.diff(sweep) < 0) or sweep[-1] - sweep[0] < 0.5:
-        raise DataError(f"{record.path}: map ramp does not rise steadily")
-    grid = np.arange(sweep[0], sweep[-1], step)
-    return MapTable(grid, np.interp(grid, sweep, output), name=f"{record.path} ramp")
 
 
 def cycle_start(cycle):

@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_loop_bench.py  Loop command bench exits on failed simulations
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches/loop.py"
+
+STOPPED = ('doAnalyses: TRAN:  Timestep too small; time = 6.62e-06, timestep = 1.25e-21: '
+           'trouble with node "clk"')
+
+
+def fake_ngspice(folder, body):
+    """An ngspice on PATH that runs body, a python script, on the deck name."""
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
+    path.chmod(0o755)
+    return folder
+
+
+def run_bench(tmp_path, simulator, **extra):
+    run = tmp_path / "run"
+    run.mkdir()
+    env = dict(os.environ, PATH=f"{simulator}{os.pathsep}{os.environ['PATH']}",
+               SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.2")
+    env.update(extra)
+    return subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True,
+                          text=True), run
+
+
+def test_stopped_map_fails_before_the_transient(tmp_path):
+    simulator = fake_ngspice(tmp_path / "bin", f"print({STOPPED!r})")
+    result, run = run_bench(tmp_path, simulator)
+    assert result.returncode != 0
+    assert "loop_map.sp" in result.stderr and "Timestep too small" in result.stderr
+    assert not (run / "loop.sp").exists()
+
+
+def test_stopped_transient_fails(tmp_path):
+    body = (f"if sys.argv[-1] == 'loop.sp':\n    print({STOPPED!r})\n"
+            "else:\n    print('No. of Data Rows : 1351')")
+    result, run = run_bench(tmp_path, fake_ngspice(tmp_path / "bin", body))
+    assert result.returncode != 0
+    assert "loop.sp" in result.stderr and "Timestep too small" in result.stderr
+
+
+def test_missing_records_fail(tmp_path):
+    result, _ = run_bench(tmp_path, fake_ngspice(tmp_path / "bin", "print('done')"))
+    assert result.returncode != 0
+    assert "map.dat" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD"])
+def test_missing_environment_fails(tmp_path, name):
+    simulator = fake_ngspice(tmp_path / "bin", "print('done')")
+    env = {key: value for key, value in os.environ.items() if key != name}
+    env["PATH"] = f"{simulator}{os.pathsep}{os.environ['PATH']}"
+    for key, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
+                       ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n")):
+        if key != name:
+            env[key] = value
+    result = subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert name in result.stderr

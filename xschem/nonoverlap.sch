@@ -259,56 +259,16 @@ C {lab_pin.sym} 120 2190 0 1 {name=l181 sig_type=std_logic lab=ph2_late}
 C {lab_pin.sym} 80 2160 0 0 {name=l182 sig_type=std_logic lab=slow2b}
 C {lab_pin.sym} 120 2130 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 2160 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {Strobe one-shot} 60 2250 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2360 0 0 {name=MPRAMP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2390 0 1 {name=l185 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 80 2360 0 0 {name=l186 sig_type=std_logic lab=trig}
-C {lab_pin.sym} 120 2330 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 2360 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {recharges the ramp within a few ns while ph1 is high} 250 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 2360 0 0 {name=MNRAMP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 2330 0 1 {name=l189 sig_type=std_logic lab=ramp_tail}
-C {lab_pin.sym} 800 2360 0 0 {name=l190 sig_type=std_logic lab=trig}
-C {lab_pin.sym} 840 2390 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 2360 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1540 2360 0 0 {name=RRAMP w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1540 2330 0 1 {name=l193 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 1540 2390 0 1 {name=l194 sig_type=std_logic lab=ramp_tail}
-T {about 500 kOhm, with CRAMP sets the strobe width to 11 to 23 ns} 1690 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 2360 0 0 {name=CRAMP model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 2330 0 1 {name=l195 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2260 2390 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {20 fF, linear so the width tracks only R and C} 2410 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2560 0 0 {name=MNDET l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2530 0 1 {name=l197 sig_type=std_logic lab=ramp_det}
-C {lab_pin.sym} 80 2560 0 0 {name=l198 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 120 2590 0 1 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 2560 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {L 1u limits crowbar on the slow ramp, PMOS 3x puts the trip near vdd/2} 250 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 2560 0 0 {name=MPDET l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 2590 0 1 {name=l201 sig_type=std_logic lab=ramp_det}
-C {lab_pin.sym} 800 2560 0 0 {name=l202 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 840 2530 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 2560 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 2560 0 0 {name=MNHOLD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 2530 0 1 {name=l205 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1520 2560 0 0 {name=l206 sig_type=std_logic lab=ramp_det}
-C {lab_pin.sym} 1560 2590 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 2560 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2560 0 0 {name=MPHOLD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 2590 0 1 {name=l209 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2240 2560 0 0 {name=l210 sig_type=std_logic lab=ramp_det}
-C {lab_pin.sym} 2280 2530 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 2560 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {Strobe} 60 2250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2760 0 0 {name=MNSTBNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2730 0 1 {name=l213 sig_type=std_logic lab=strobe_bar}
 C {lab_pin.sym} 80 2760 0 0 {name=l214 sig_type=std_logic lab=trig}
 C {lab_pin.sym} 120 2790 0 1 {name=l215 sig_type=std_logic lab=stbn_stack}
 C {lab_pin.sym} 120 2760 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {strobe is trig and not yet timed out} 250 2720 0 0 0.2 0.2 {}
+T {strobe is trig and ph1_late, so it ends with the ph2 rise and on no self-timed edge} 250 2720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 2760 0 0 {name=MNSTBNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 2730 0 1 {name=l217 sig_type=std_logic lab=stbn_stack}
-C {lab_pin.sym} 800 2760 0 0 {name=l218 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 800 2760 0 0 {name=l218 sig_type=std_logic lab=ph1_late}
 C {lab_pin.sym} 840 2790 0 1 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 2760 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 2760 0 0 {name=MPSTBNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -318,7 +278,7 @@ C {lab_pin.sym} 1560 2730 0 1 {name=l223 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 2760 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2760 0 0 {name=MPSTBNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 2790 0 1 {name=l225 sig_type=std_logic lab=strobe_bar}
-C {lab_pin.sym} 2240 2760 0 0 {name=l226 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2240 2760 0 0 {name=l226 sig_type=std_logic lab=ph1_late}
 C {lab_pin.sym} 2280 2730 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 2760 0 1 {name=l228 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2960 0 0 {name=MNSTB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -81,7 +81,6 @@ let ph1_fall    = -1
 let ph2_rise    = -1
 let strobe_rise = -1
 let strobe_fall = -1
-let ph2_fall_next = -1
 let ph1b_fall   = -1
 let ph1b_rise   = -1
 let ph2b_fall   = -1
@@ -91,8 +90,7 @@ meas tran ph1_rise    when v(ph1)=vhalf rise=1 td=305n
 meas tran ph1_fall    when v(ph1)=vhalf fall=1 td=355n
 meas tran ph2_rise    when v(ph2)=vhalf rise=1 td=355n
 meas tran strobe_rise when v(strobe)=vhalf rise=1 td=355n
-meas tran strobe_fall when v(strobe)=vhalf fall=1 td=365n
-meas tran ph2_fall_next when v(ph2)=vhalf fall=1 td=405n
+meas tran strobe_fall when v(strobe)=vhalf fall=1 td=355n
 meas tran ph1b_fall   when v(ph1b)=vhalf fall=1 td=305n
 meas tran ph1b_rise   when v(ph1b)=vhalf rise=1 td=355n
 meas tran ph2b_rise   when v(ph2b)=vhalf rise=1 td=305n
@@ -134,11 +132,11 @@ if strobe_rise > 0 & strobe_fall > strobe_rise
 else
   echo "strobe_width_ns = failed"
 end
-if strobe_fall > 0 & ph2_fall_next > strobe_fall
-  let value = (ph2_fall_next-strobe_fall)*1e9
-  echo "strobe_fall_to_ph2_fall_ns = $&value"
+if strobe_fall > 0 & ph2_rise > 0
+  let value = (ph2_rise-strobe_fall)*1e12
+  echo "strobe_fall_to_ph2_rise_ps = $&value"
 else
-  echo "strobe_fall_to_ph2_fall_ns = failed"
+  echo "strobe_fall_to_ph2_rise_ps = failed"
 end
 
 * complement skew, positive when the complement is late

@@ -4,6 +4,7 @@ Texalo slicer offset testbench
 * ==============================================================================
 
 .include $ROOT/spice/chaos_core.spice
+.include $ROOT/benches/select_code.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and phases
@@ -13,9 +14,6 @@ Texalo slicer offset testbench
 * bias settle after the start and kick the floating nodes, so the offset is
 * taken from the difference just before the strobe, not from the start.
 vsupply vdd 0 {vdd}
-rsel0   vdd sel0 1k
-rsel1   vdd sel1 1k
-rsel2   0   sel2 1k
 xbias   sel0 sel1 sel2 vb vdd 0 vb_ladder
 rph1    0   ph1  1k
 rph1b   vdd ph1b 1k
@@ -44,6 +42,10 @@ cbit    bit 0 5f
 * ------------------------------------------------------------------------------
 * Bisection of the threshold
 * ------------------------------------------------------------------------------
+* The last steps leave the latch within microvolts of balance, where it
+* regenerates with a time constant near 90 ps. The 50 ps step limit keeps the
+* trapezoidal steps below that, because steps of 0.1 ns let a latch settle on
+* the wrong side and then stop with "timestep too small".
 .control
 let low = -0.3
 let high = 0.3
@@ -52,7 +54,7 @@ while step < 16
   let middle = (low + high) / 2
   alterparam difference = $&middle
   reset
-  tran 0.05n 25n 0 0.2n uic
+  tran 0.05n 25n 0 50p uic
   meas tran decision find v(bit) at=24n
   meas tran before find v(xcore.hold1) at=9.9n
   meas tran reference find v(xcore.vref_held) at=9.9n

@@ -3,7 +3,10 @@ Texalo loop map sweep
 * loop_map.sp  DC map of map_cell on its own ladder at the default code
 * ==============================================================================
 
-* Rendered by benches/loop.py, which fills in the corner header and the cells
+* Rendered by benches/loop.py, which fills in the corner header and the cells.
+* The transient reads the same header, so both runs see the same corner and
+* seed. Under mismatch this copy still draws devices of its own, not those of
+* map I or map II.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/select_code.spice

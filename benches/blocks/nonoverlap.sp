@@ -133,10 +133,10 @@ else
   echo "strobe_width_ns = failed"
 end
 if strobe_fall > 0 & ph2_rise > 0
-  let value = (ph2_rise-strobe_fall)*1e12
-  echo "strobe_fall_to_ph2_rise_ps = $&value"
+  let value = (strobe_fall-ph2_rise)*1e12
+  echo "strobe_fall_after_ph2_rise_ps = $&value"
 else
-  echo "strobe_fall_to_ph2_rise_ps = failed"
+  echo "strobe_fall_after_ph2_rise_ps = failed"
 end
 
 * complement skew, positive when the complement is late

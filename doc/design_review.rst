@@ -64,7 +64,7 @@ from a second reading of the plan.
      - The hold load was underestimated and the steep branch settles slowly.
      - Degrades settling
      - Cell currents were raised until the limiter peak reached 3.1 uA. The
-       loop still misses the DC map by 25 mV rms at tt (loop bench, open).
+       loop still misses the DC map by 26.7 mV rms at tt (loop bench, open).
      - Loop bench residual figures.
    * - DR8
      - A models configuration never judges DRC or LVS of the drawn core.

@@ -2,9 +2,9 @@
 .. failure_notes.rst  Design failures, their causes and fixes
 .. ============================================================================
 
-=====================
+======================
 Texalo design failures
-=====================
+======================
 
 Each note gives what failed, the cause found, and the fix. Sizes are W/L in um.
 Map figures come from DC sweeps of map_cell at tt iterated from 50 starts, as
@@ -72,10 +72,11 @@ The same sizes fail the gate at ss_cold for every code: the vertex output
 (0.33 to 0.38 V) falls below M1's turn-on, the orbit meets the flat top and
 every start is periodic. At ff_hot codes 1, 3 and 5 pass (map gate in the
 clean-clone CI run). One common code for all three corners is not reached.
-Code 3 passes the gate at ff_hot, yet the loop bench there gives 2 ones in 300
-bits against 22 % ones for the gate's worst start; the cause of that gap between
-the loop and the DC map at ff_hot is not found yet. The start-up and chaos rows at those corners are
-pending. The follower drop is already reduced by tying M3's body to its source,
+Code 3 passes the gate at ff_hot, yet the loop bench there gave 2 ones in 300
+bits against 22 % ones for the gate's worst start while the strobe fell from the
+rhigh ramp. With the strobe on ph1_late (section 8) the loop bench at ff_hot
+gives 91 ones and no bad bits. Which part of the old strobe timing caused the
+gap was not isolated. The rows at ss_cold are pending. The follower drop is already reduced by tying M3's body to its source,
 so the next lever is the vertex height against the supply at ss_cold.
 
 4. Band-split condition and the limiter bend
@@ -119,8 +120,127 @@ corners and mismatch samples. The same period run that stopped at 4.27 us with
 Gear ran through with trapezoidal integration, with a 1e12 Ohm shunt on every
 node, or with 0.3 ns clock edges.
 
-Fix: every bench runs at reltol 1e-4 with trapezoidal integration. The cause
-of the stops inside the kit's models was not found. Three runs of the clean-clone CI
-sign-off still stop this way with trapezoidal integration (period samples 4
-and 9 at tt, at node clk; offset sample 14 at tt, at node sel0). They stay open
-and are listed in the pending file.
+Fix: every bench runs at reltol 1e-4 with trapezoidal integration. Three runs
+of the clean-clone CI sign-off still stopped this way (period samples 4 and 9
+at tt, at node clk; offset sample 14 at tt, at node sel0). Their cause is
+given in section 8.
+
+8. Timestep stops at self-timed edges
+=====================================
+
+The three stops were reproduced from the sign-off decks at the same seeds:
+period samples 4 and 9 rerun alone, and offset sample 14 from
+``signoff sim signoff/texalo.toml offset --corner tt --samples 15``. The
+following table lists where they stopped.
+
+========= ======= =================================== ==============
+Run       Seed    Stop                                Node named
+========= ======= =================================== ==============
+period    4       13.868 us, 67.2 ns into cycle 138   clk
+period    9       11.368 us, 67.2 ns into cycle 113   clk
+offset    14      10.673 ns, last of 16 bisection     sel0
+                  steps, 0.67 ns after the strobe
+========= ======= =================================== ==============
+
+Cause: the node that the log names is only the first node of the circuit, in
+the order ngspice numbers them. With ``set ngdebug`` a stopped run prints
+"non-convergence, node sel0 is nan" for every cut of the step, so the whole
+solution has become NaN. It turns NaN on a long step into a fast edge that
+the circuit times by itself, and every shorter step after that fails as well.
+Every whole-circuit stop seen so far lies on a strobe fall, that is on the
+reset of the comparator, reached with steps of 0.3 to 0.5 ns.
+
+In the period runs the strobe fell from the rhigh ramp, 17 ns after the clock
+edge and after a run of 0.5 ns steps. The last accepted step ended with the
+ramp detector output at 0.54 V, half way through its swing. In the 12 cycles
+before the stop the same edge was taken with steps of 11 to 14 ps. The ph2
+rise is reached with steps of the same size (the median of the largest step in
+the last nanosecond before it is 0.3 ns at every corner) and has not stopped
+on its own.
+
+In the offset run the last bisection step left the latch within 10 uV of
+balance. It hung near 0.56 V while the step grew to 114 ps, longer than its
+regeneration time constant (about 90 ps, from a rerun of that step with a
+5 ps limit). Between two accepted steps xn - yn went from -11 mV to +8 mV,
+where the 5 ps rerun gives -60 mV, so the latch settled toward the wrong side
+before the run stopped.
+
+Fix: the offset bench limits its step to 50 ps, and all 90 offset samples now
+run. The strobe is now trig and ph1_late, so it falls with the ph2 rise instead
+of 17 ns later from the ramp. The ramp, its rhigh and cap_cmim, the detector
+and the hold inverter are removed, which saves six transistors in every
+whole-circuit run. This does not remove the stops, because the comparator
+reset is still reached with a long step, now together with the ph2 rise. A
+variant with two inverters after ph1_late, which put the reset 55 to 117 ps
+behind the ph2 rise, was also tried and dropped: its first step into the ph2
+rise still spans the reset. The following table lists the whole-circuit runs
+made on each generator at tt unless a corner is named.
+
+=================================== ================ =========================
+Run                                 Generator        Stops
+=================================== ================ =========================
+period, 10 samples (sign-off run)   rhigh ramp       samples 4 and 9
+period, 10 samples                  ph1_late         samples 1, 7 and 8, all
+                                                     51.8 to 52.0 ns into a
+                                                     cycle
+period samples 4 and 9 alone        ph1_late         none
+loop at tt, ss_cold and ff_hot      ph1_late         none
+loop at ff_hot, 2 ns step limit     ph1_late         19.25 us, 51.6 ns into
+                                                     cycle 192
+period, 10 samples                  delayed          none
+loop at tt                          delayed          16.95 us, 51.7 ns into
+                                                     cycle 169
+=================================== ================ =========================
+
+The stops stay open. The next step is to find which device of the comparator
+returns NaN on a long step into its reset, and to reach that reset from a
+source edge or with short steps.
+
+The following table gives the generator's block bench
+(``benches/blocks/nonoverlap.sp`` with each corner's models) before and after,
+at each corner.
+
+=========================================== ======= ======= ======= ======= ======= =======
+Figure                                      tt              ss_cold         ff_hot
+------------------------------------------- --------------- --------------- ---------------
+\                                           before  after   before  after   before  after
+=========================================== ======= ======= ======= ======= ======= =======
+ph2 fall to ph1 rise gap (ns)               0.99    0.99    1.42    1.42    0.87    0.87
+ph1 fall to ph2 rise gap (ns)               2.04    2.04    2.77    2.77    1.92    1.92
+strobe rise after ph1 fall (ns)             0.34    0.32    0.53    0.50    0.25    0.24
+strobe width (ns)                           17.1    1.74    23.3    2.31    11.0    1.71
+strobe fall after ph2 rise (ns)             15.4    0.027   21.1    0.041   9.33    0.025
+power (uW)                                  2.71    1.78    1.93    1.36    3.95    2.50
+=========================================== ======= ======= ======= ======= ======= =======
+
+9. Loop bench cost
+==================
+
+The loop bench took its DC map from a copy of map_cell on a second ladder,
+ramped slowly through the whole transient. The copy and its ladder added 67
+transistors that never switch to the 172 of the circuit, and the transient is
+almost all device evaluation. The following table compares the old deck,
+rerun alone at tt, with the command bench that replaced it.
+
+======================== ============ ============
+Figure at tt             Old deck     New bench
+======================== ============ ============
+CPU time (s)             519          280
+Newton iterations        528 212      375 710
+Accepted time points     112 126      75 189
+Rejected time points     20 429       16 493
+======================== ============ ============
+
+Both ran on a shared machine with a load average of 5 to 8, and CPU time was
+taken with ``/usr/bin/time``, the iterations with ``rusage all``. The new bench
+(``signoff sim signoff/texalo.toml loop --corner tt``) runs a ``.dc`` of
+map_cell on its own ladder first, then the transient with a 1 ns step limit in
+place of 0.5 ns, on the generator of section 8. Between 0.1 and 1.3 V the DC
+map differs from the old ramp map by 0.37 mV rms and 2.4 mV at worst.
+
+The same bench took 246 s at ss_cold (346 885 iterations) and 314 s at ff_hot
+(408 847 iterations), so ff_hot is still above the 5 minute budget and stays
+open. A 2 ns step limit stopped at ff_hot (section 8). Allowing 20 Newton
+iterations a step in place of 10 did not help: the first 6 us at ff_hot took
+57.4 s against 55.9 s.
+

@@ -260,36 +260,15 @@ C {lab_pin.sym} 80 2160 0 0 {name=l182 sig_type=std_logic lab=slow2b}
 C {lab_pin.sym} 120 2130 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 2160 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {Strobe} 60 2250 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2360 0 0 {name=MNDLY1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2330 0 1 {name=l185 sig_type=std_logic lab=ph1_late_b}
-C {lab_pin.sym} 80 2360 0 0 {name=l186 sig_type=std_logic lab=ph1_late}
-C {lab_pin.sym} 120 2390 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 2360 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {two stages hold the strobe fall behind the ph2 rise} 250 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 2360 0 0 {name=MPDLY1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 2390 0 1 {name=l189 sig_type=std_logic lab=ph1_late_b}
-C {lab_pin.sym} 800 2360 0 0 {name=l190 sig_type=std_logic lab=ph1_late}
-C {lab_pin.sym} 840 2330 0 1 {name=l191 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 2360 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 2360 0 0 {name=MNDLY2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 2330 0 1 {name=l193 sig_type=std_logic lab=ph1_late_d}
-C {lab_pin.sym} 1520 2360 0 0 {name=l194 sig_type=std_logic lab=ph1_late_b}
-C {lab_pin.sym} 1560 2390 0 1 {name=l195 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 2360 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2360 0 0 {name=MPDLY2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 2390 0 1 {name=l197 sig_type=std_logic lab=ph1_late_d}
-C {lab_pin.sym} 2240 2360 0 0 {name=l198 sig_type=std_logic lab=ph1_late_b}
-C {lab_pin.sym} 2280 2330 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 2360 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2760 0 0 {name=MNSTBNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2730 0 1 {name=l213 sig_type=std_logic lab=strobe_bar}
 C {lab_pin.sym} 80 2760 0 0 {name=l214 sig_type=std_logic lab=trig}
 C {lab_pin.sym} 120 2790 0 1 {name=l215 sig_type=std_logic lab=stbn_stack}
 C {lab_pin.sym} 120 2760 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {strobe is trig and the delayed ph1_late, so it ends just after the ph2 rise} 250 2720 0 0 0.2 0.2 {}
+T {strobe is trig and ph1_late, so it ends with the ph2 rise} 250 2720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 2760 0 0 {name=MNSTBNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 2730 0 1 {name=l217 sig_type=std_logic lab=stbn_stack}
-C {lab_pin.sym} 800 2760 0 0 {name=l218 sig_type=std_logic lab=ph1_late_d}
+C {lab_pin.sym} 800 2760 0 0 {name=l218 sig_type=std_logic lab=ph1_late}
 C {lab_pin.sym} 840 2790 0 1 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 2760 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 2760 0 0 {name=MPSTBNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -299,7 +278,7 @@ C {lab_pin.sym} 1560 2730 0 1 {name=l223 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 2760 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2760 0 0 {name=MPSTBNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 2790 0 1 {name=l225 sig_type=std_logic lab=strobe_bar}
-C {lab_pin.sym} 2240 2760 0 0 {name=l226 sig_type=std_logic lab=ph1_late_d}
+C {lab_pin.sym} 2240 2760 0 0 {name=l226 sig_type=std_logic lab=ph1_late}
 C {lab_pin.sym} 2280 2730 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 2760 0 1 {name=l228 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2960 0 0 {name=MNSTB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -30,26 +30,26 @@ The following table lists the blocks.
 | chaos_core | spice/chaos_core.spice | ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss |
 | texalo | spice/texalo.spice | clk sel0 sel1 sel2 vref bit vdd vss |
 
-The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0).
+The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it from `benches/select_code.spice` alone.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/texalo.toml` on the schematic netlists with estimated wire loads (no layout is extracted yet), run on this commit's sources. Rows not met are listed in `signoff/pending` with their reasons.
+The figures below come from single-bench runs (`signoff sim signoff/texalo.toml BENCH --corner CORNER`, with each row's samples) on the schematic netlists with estimated wire loads (no layout is extracted yet), run on this commit's sources. A full `signoff run` has not been made on them. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt, bad bits of 300 | 0 | 0 | | | met |
-| function, bad bits of 300 | 0 | 0 | 300 | 300 | open |
-| lyapunov (nat/cycle) | 0.05 or more | 0.555 | -0.053 | 0.189 | open |
-| spread of out_1 (mV) | 400 or more | 429 | 58 | 511 | open |
-| aperiodic, share of 10 samples at tt | 0.9 or more | 8 of 8 run | | | open, 2 runs stopped |
-| startup_zero (mV) | 100 or more | 425 | 63 | 128 | open |
-| startup_supply (mV) | 100 or more | 206 | 26 | 509 | open |
-| offset sigma, 30 samples (mV) | 15 or less | 5.5 (29 run) | 5.1 | 6.0 | open, 1 run stopped |
-| power (uW) | 30 or less | 11.0 | | | met |
+| function, bad bits of 300 | 0 | 0 | 300 | 0 | open |
+| lyapunov (nat/cycle) | 0.05 or more | 0.582 | -0.057 | 0.705 | open |
+| spread of out_1 (mV) | 400 or more | 425 | 17 | 521 | open |
+| aperiodic, share of 10 samples at tt | 0.9 or more | 6 of 7 run | | | open, 3 runs stopped |
+| startup_zero (mV) | 100 or more | 415 | 31 | 509 | open |
+| startup_supply (mV) | 100 or more | 194 | 33 | 459 | open |
+| offset sigma, 30 samples (mV) | 15 or less | 5.5 | 5.2 | 6.1 | met |
+| power (uW) | 30 or less | 10.0 | | | met |
 | model_lyapunov, min_entropy, health rows | | | | | not built |
 
-The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 43 ones in 300 bits, a residual against the DC map of 25 mV rms (90 mV at worst, 74 mV in the worst 100 mV bin), and 1.20 ns from the slicer's decision to ph2 rising. That bench (`signoff sim signoff/texalo.toml loop --corner tt`, 320 cycles with the map ramp, one ngspice thread) took 1008 s of CPU time. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold, and codes 1, 3 and 5 pass at ff_hot (map gate in the clean-clone CI run). At ff_hot the loop bench gives only 2 ones in 300 bits at code 3, which the gate does not predict; that is open. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
+The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 72 ones in 300 bits, a residual against its DC map of 26.7 mV rms (83.6 mV at worst, 66.0 mV in the worst 100 mV bin), and 1.10 ns from the slicer's decision to ph2 rising. The residual is 17.6 mV rms at ff_hot and 0.6 mV rms at ss_cold, where the loop has settled, and the decision comes 1.33 ns (ff_hot) and 1.56 ns (ss_cold) before ph2 rises. The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner tt` gave 280 s of CPU time (246 s at ss_cold, 314 s at ff_hot), measured while the machine ran other jobs at a load average of 6 to 7. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold, and codes 1, 3 and 5 pass at ff_hot (map gate in the clean-clone CI run). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
 
 ## 3. Use
 

@@ -68,7 +68,7 @@ withdrawn.
      - The hold load was underestimated and the steep branch settles slowly.
      - Degrades settling
      - Cell currents were raised until the limiter peak reached 3.1 uA. The
-       loop still misses the DC map by 25 mV rms at tt (loop bench, open).
+       loop still misses the DC map by 26.7 mV rms at tt (loop bench, open).
      - Loop bench residual figures.
    * - DR8
      - A models configuration never judges DRC or LVS of the drawn core.
@@ -118,7 +118,7 @@ withdrawn.
      - No code is chaotic at ss_cold: the vertex output (0.33 to 0.38 V) lies
        below M1's knee, so the orbit reaches the flat top.
      - Blocking at ss_cold
-     - Four families of sizings were tried (failure notes, section 8). None
+     - Four families of sizings were tried (failure notes, section 10). None
        keeps one code chaotic at all corners with a neighbour and with mismatch
        while the loop follows its map. Open.
      - ``make gate`` at every corner, listed in the pending file.
@@ -133,8 +133,11 @@ withdrawn.
      - Mismatch runs stop with "timestep too small" at the self-timed strobe
        fall.
      - Blocking for the period and offset rows
-     - The strobe now falls a fixed number of gate delays after the ph2 rise,
-       not at the end of an rhigh ramp (failure notes, section 9).
+     - The strobe now falls with the ph2 rise instead of at the end of an rhigh
+       ramp, and the offset bench steps at 50 ps at most, which removed the
+       offset stop. Runs still stop when a long step reaches the comparator
+       reset; the device that returns NaN is not found (failure notes,
+       section 8). Open.
      - The whole CI run, with no stopped simulation.
    * - C4
      - The loop bench took 565 CPU s for 320 cycles, mostly in two ladders
@@ -159,7 +162,7 @@ withdrawn.
      - Blocking
      - The change was withdrawn and the first cut kept.
      - Loop bench at ss_cold and ff_hot on the changed cell (failure notes,
-       section 8).
+       section 10).
    * - F2
      - The changed cell's default code passes 4 of 10 mismatch samples at tt
        and has no neighbour at ss_cold.

@@ -6,17 +6,11 @@ Drawn chaos_core alone, spread of out1
 * ------------------------------------------------------------------------------
 * Select code, supply and reference
 * ------------------------------------------------------------------------------
-.param code = 3
-.param bit0 = {code - 2 * floor(code / 2)}
-.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
-.param bit2 = {floor(code / 4)}
+.include $ROOT/benches/select_code.spice
 
 vsupply vdd 0 {vdd}
 vref    vref_source 0 {vdd/2}
 rref    vref_source vref 1k
-vsel0   sel0 0 {vdd * bit0}
-vsel1   sel1 0 {vdd * bit1}
-vsel2   sel2 0 {vdd * bit2}
 xbias   sel0 sel1 sel2 vb vdd 0 vb_ladder
 
 * ------------------------------------------------------------------------------

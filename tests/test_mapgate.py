@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -270,3 +271,15 @@ def test_input_capacitance_missing_or_garbled_fails(tmp_path, text, message):
     (tmp_path / "ngspice.log").write_text(text)
     with pytest.raises(DataError, match=message):
         mapgate.input_capacitance(tmp_path)
+
+
+def test_default_code_agrees_with_bench_select_pins():
+    text = (Path(__file__).resolve().parent.parent / "benches/select_code.spice").read_text()
+    tied = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("rsel"):
+            pins = set(fields[1:3])
+            tied[int(fields[0][-1])] = "vdd" in pins
+    assert sorted(tied) == [0, 1, 2]
+    assert sum(tied[bit] << bit for bit in tied) == mapgate.DEFAULT_CODE

@@ -10,15 +10,13 @@ Select ladder start-up bench
 .include $ROOT/build/netlist/map_cell.spice
 
 * ------------------------------------------------------------------------------
-* Supply ramp and select code 3
+* Supply ramp and default select code
 * ------------------------------------------------------------------------------
 * read 2 us after the ramp ends
 .param tramp = 1u
 
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-rsel0   vdd sel0 1k
-rsel1   vdd sel1 1k
-rsel2   0   sel2 1k
+.include $ROOT/benches/select_code.spice
 csel0   sel0 0 20f
 csel1   sel1 0 20f
 csel2   sel2 0 20f

@@ -57,9 +57,11 @@ tgate      benches/blocks/tgate.sp        on-resistance is measured on every pla
 bias       benches/blocks/bias_startup.sp ladder current at least 1 uA
 ========== ============================== ===================================================
 
-The map gate is judged as at the ff_hot and ss_cold corners, with a spread of
-400 mV and no limiter cap, except in the tt case, which keeps the 600 mV
-margin and the 3.6 uA cap.
+The map gate judges every case with the same conditions as at the sign-off
+corners (exponent of 0.3 nat/cycle, spread of 500 mV and the rarer bit at 20 %
+for the worst of 50 starts, no periodic start), and applies the 3.6 uA limiter
+cap in the tt case only. The mismatch samples of the gate run at tt and are not
+part of the crossings.
 
 The start-up bench ramps the supply from 0 V to the case supply in 1 us and
 reads the ladder at 3 us, 2 us after the ramp ends. It sets no initial
@@ -67,33 +69,30 @@ condition, so the transient starts from the operating point at 0 V, which is
 the zero state. The select pins hold code 3 through 1 kOhm from the ramping
 supply, and vb drives M2 and M4 of two map cells and 5 fF of wire. The ladder
 current is taken as the drain current of the diode-connected top device XMD,
-which feeds the resistor string alone. The deck is a plain deck that the
-sign-off command can run as the bench of the bias_startup row, but the
-sign-off configuration does not list it yet. Run that way with ``signoff sim``
-from a configuration that adds it, it gives 1.70 uA at tt, 1.13 uA at ss_cold
-and 2.27 uA at ff_hot.
+which feeds the resistor string alone. The same deck is the bench of the
+bias_startup row in the sign-off configuration, where it gives 1.70 uA at tt,
+1.13 uA at ss_cold and 2.27 uA at ff_hot.
 
 3. Results
 ==========
 
-The table below was made by the following commands on the sources of the
-commit that added this document. They took 1183 s of CPU time (642 s of wall
-time, two simulations at once, one ngspice thread each).
-
-::
-
-    make setup netlist
-    make crossings
+The comparator, switch and bias rows below were made by ``make setup netlist``
+and ``make crossings`` on the sources of the commit that added this document
+(1183 s of CPU time, 642 s of wall time, two simulations at once, one ngspice
+thread each). The gate and non-overlap rows were made again after the strobe
+moved onto ph1_late and the gate took its conditions for every corner, by
+``make crossings BLOCKS="gate nonoverlap"`` on the sources of the commit that
+changed this paragraph (382 s of CPU time, 240 s of wall time).
 
 ========== =========== ====== ===================================================
 Block      Case        Result Figures
 ========== =========== ====== ===================================================
-gate       tt          pass   passing codes 3 4
-gate       ff_1v08_85c fail   passing codes 4 5 6 7
+gate       tt          fail   passing codes 3 5
+gate       ff_1v08_85c fail   passing codes none
 gate       ss_1v32_85c fail   passing codes none
-gate       ff_1v32_0c  pass   passing codes 0 1 2 3
+gate       ff_1v32_0c  fail   passing codes 0 1 2
 gate       ss_bcs_27c  fail   passing codes none
-gate       ff_wcs_27c  fail   passing codes 0 2
+gate       ff_wcs_27c  fail   passing codes none
 comparator tt          pass   decides in 0.38 ns, out 0.53 ns
 comparator ff_1v08_85c pass   decides in 0.40 ns, out 0.53 ns
 comparator ss_1v32_85c pass   decides in 0.40 ns, out 0.57 ns
@@ -101,11 +100,11 @@ comparator ff_1v32_0c  pass   decides in 0.26 ns, out 0.35 ns
 comparator ss_bcs_27c  pass   decides in 0.49 ns, out 0.69 ns
 comparator ff_wcs_27c  pass   decides in 0.31 ns, out 0.42 ns
 nonoverlap tt          pass   gaps 0.99 and 2.04 ns
-nonoverlap ff_1v08_85c pass   gaps 1.08 and 2.30 ns
-nonoverlap ss_1v32_85c pass   gaps 1.16 and 2.42 ns
-nonoverlap ff_1v32_0c  pass   gaps 0.71 and 1.50 ns
-nonoverlap ss_bcs_27c  pass   gaps 1.21 and 2.41 ns
-nonoverlap ff_wcs_27c  pass   gaps 0.84 and 1.77 ns
+nonoverlap ff_1v08_85c pass   gaps 1.08 and 2.31 ns
+nonoverlap ss_1v32_85c pass   gaps 1.16 and 2.43 ns
+nonoverlap ff_1v32_0c  pass   gaps 0.71 and 1.51 ns
+nonoverlap ss_bcs_27c  pass   gaps 1.21 and 2.42 ns
+nonoverlap ff_wcs_27c  pass   gaps 0.84 and 1.78 ns
 tgate      tt          pass   ron 13.9 kOhm, settles to 0.95 mV, pedestal 0.93 mV
 tgate      ff_1v08_85c pass   ron 9.3 kOhm, settles to 0.89 mV, pedestal 0.97 mV
 tgate      ss_1v32_85c pass   ron 12.1 kOhm, settles to 0.88 mV, pedestal 0.97 mV
@@ -136,30 +135,29 @@ The benches take about 28 s (comparator), 57 s (nonoverlap), 101 s (tgate),
 4. Failures
 ===========
 
-The map gate fails at four of the five crossings. Code 3 is not chaotic there,
-and at two of them no code passes at all. Every other block works in every
-case.
+The map gate fails in every case, tt included, because code 3 has no passing
+neighbour there (code 2 has too few of one bit value and code 4 too little
+exponent). Every other block works in every case. The map gate's failure at
+the sign-off corners is listed in the pending file, and its cause is given in
+the failure notes (section 10).
 
-The following table gives the map gate's figures for code 3 where it fails.
-The gate asks for an exponent of 0.45 nat/cycle, a spread of 400 mV, no
-periodic start and a bit share of 0.10, each for the worst of 50 starts.
+The following table gives the map gate's figures for code 3 where it fails on
+code 3 itself, each for the worst of 50 starts.
 
 ============ ============= ================ ====== =============== =========
 Case         Passing codes Exponent, code 3 Spread Periodic starts Bit share
 ============ ============= ================ ====== =============== =========
-ff_1v08_85c  4 to 7        -1.649           394 mV 50              0.32
+ff_1v08_85c  none          -1.649           394 mV 50              0.32
 ss_1v32_85c  none          0.416            154 mV 0               0.00
+ff_1v32_0c   0 to 2        0.522            494 mV 0               0.15
 ss_bcs_27c   none          -3.872           0 mV   50              0.00
-ff_wcs_27c   0 and 2       0.222            129 mV 0               0.00
+ff_wcs_27c   none          0.222            129 mV 0               0.00
 ============ ============= ================ ====== =============== =========
 
-At ff_1v08_85c code 3 falls into a periodic orbit from every start, and the
-chaotic band has moved up to codes 4 to 7. At ss_1v32_85c no code reaches the
-exponent or the spread, and code 3 gives one bit value only. At ss_bcs_27c
-every code settles to a fixed point, with a negative exponent at every code.
-At ff_wcs_27c code 3 has a positive exponent but too small a spread and a
-single bit value, and codes 0 and 2 pass. Code 3 therefore holds at none of
-these four crossings, and at two of them the ladder offers no chaotic tap.
+At ff_1v08_85c code 3 falls into a periodic orbit from every start. At
+ss_1v32_85c and ff_wcs_27c it keeps a positive exponent, but its spread is too
+small and hold1 shows one bit value only. At ss_bcs_27c every code settles to a
+fixed point. At ff_1v32_0c code 3 misses the spread by 6 mV and the bit share.
 
 5. Rerunning
 ============

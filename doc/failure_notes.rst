@@ -192,9 +192,18 @@ loop at tt                          delayed          16.95 us, 51.7 ns into
                                                      cycle 169
 =================================== ================ =========================
 
-The stops stay open. The next step is to find which device of the comparator
-returns NaN on a long step into its reset, and to reach that reset from a
-source edge or with short steps.
+The first clean-clone CI run on this generator then stopped twice more: the
+power bench at tt at 52.38 ns into cycle 5 and the loop bench at ff_hot, both
+at the reset. A 10 MOhm shunt on a floating node of the SR latch, and the same
+shunt on an unrelated node, each let the power run through, so the stop
+follows the step sequence and not one node that can be named.
+
+Fix: stimulus.spice carries a source that only sets breakpoints, every 0.2 ns
+from 50.5 to 55 ns into each cycle, so no step longer than 0.2 ns crosses the
+ph2 rise and the reset. With it the power bench at tt, the loop bench at
+ff_hot (318 s of CPU time) and all ten period samples at tt ran through, and
+the period row gave 9 of 10 samples aperiodic. The device that turns the
+solution NaN is still not found, which the pending file keeps.
 
 The following table gives the generator's block bench
 (``benches/blocks/nonoverlap.sp`` with each corner's models) before and after,

@@ -34,22 +34,30 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it
 
 ## 2. Results
 
-The figures below come from single-bench runs (`signoff sim signoff/texalo.toml BENCH --corner CORNER`, with each row's samples) on the schematic netlists with estimated wire loads (no layout is extracted yet), run on this commit's sources. A full `signoff run` has not been made on them. Rows not met are listed in `signoff/pending` with their reasons.
+The figures below come from the clean-clone CI run (`bash .ci/run`, HOME empty, on commit 87cf64e) of `signoff run signoff/texalo.toml` on the schematic netlists with estimated wire loads, and of `signoff run signoff/core.toml` on the extracted core. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt, bad bits of 300 | 0 | 0 | | | met |
 | function, bad bits of 300 | 0 | 0 | 300 | 0 | open |
-| lyapunov (nat/cycle) | 0.05 or more | 0.582 | -0.057 | 0.705 | open |
+| lyapunov (nat/cycle) | 0.05 or more | 0.543 | -0.057 | 0.656 | open |
 | spread of out_1 (mV) | 400 or more | 425 | 17 | 521 | open |
-| aperiodic, share of 10 samples at tt | 0.9 or more | 6 of 7 run | | | open, 3 runs stopped |
-| startup_zero (mV) | 100 or more | 415 | 31 | 509 | open |
-| startup_supply (mV) | 100 or more | 194 | 33 | 459 | open |
+| aperiodic, share of 10 samples at tt | 0.9 or more | 0.9 | | | met |
+| startup_zero (mV) | 100 or more | 410 | 31 | 515 | open |
+| startup_supply (mV) | 100 or more | 182 | 33 | 108 | open |
+| bias_startup, ladder current (uA) | 1.0 or more | 1.70 | 1.13 | 2.27 | met |
 | offset sigma, 30 samples (mV) | 15 or less | 5.5 | 5.2 | 6.1 | met |
 | power (uW) | 30 or less | 10.0 | | | met |
+| core_spread, extracted core (mV) | 400 or more | 389 | 236 | 456 | open |
 | model_lyapunov, min_entropy, health rows | | | | | not built |
 
-The loop bench at tt also gives a block standard error of 0.025 nat/cycle on the exponent, 72 ones in 300 bits, a residual against its DC map of 26.7 mV rms (83.6 mV at worst, 66.0 mV in the worst 100 mV bin), and 1.10 ns from the slicer's decision to ph2 rising. The residual is 17.6 mV rms at ff_hot and 0.6 mV rms at ss_cold, where the loop has settled, and the decision comes 1.33 ns (ff_hot) and 1.56 ns (ss_cold) before ph2 rises. The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner tt` gave 280 s of CPU time (246 s at ss_cold, 314 s at ff_hot), measured while the machine ran other jobs at a load average of 6 to 7. The map gate (`make gate`) passes codes 3 and 4 at tt, where code 3 has an exponent of 0.578 nat/cycle for the worst of 50 starts, a 661 mV spread and a 3.14 uA limiter peak. No code passes at ss_cold, and codes 1, 3 and 5 pass at ff_hot (map gate in the clean-clone CI run). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
+The loop bench of the same run gives 68 ones in 300 bits at tt and 88 at ff_hot, a block standard error of 0.034 nat/cycle on the exponent at tt, a residual against its DC map of 26.1 mV rms at tt (83.6 mV at worst, 66.3 mV in the worst 100 mV bin) and 18.6 mV rms at ff_hot, and 1.09 ns (tt), 1.66 ns (ss_cold) and 1.35 ns (ff_hot) from the slicer's decision to ph2 rising. At ss_cold the loop settles at one point, so it gives no ones.
+
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner tt` gave 280 s of CPU time (246 s at ss_cold, 314 s at ff_hot), and 318 s at ff_hot after the breakpoint source below was added. The machine ran other jobs at a load average of 5 to 8 during these runs. The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
+
+The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.578 nat/cycle for the worst of 50 starts, 661 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 3 of 10 mismatch samples. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
+
+The CI run took 13 min 44 s of wall time and 4992 s (83 min) of CPU time on 8 cores.
 
 ## 3. Layout
 
@@ -59,30 +67,30 @@ chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` write
 
 The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay, and "vss" leaves it on the substrate. Both pass DRC. With "vss", LVS was run against a copy of the schematic with M3's body at vss, and matched.
 
-The figures below come from `signoff run -j 2 signoff/core.toml` on the extracted core, with the map cell of this commit.
+The figures below come from `signoff run signoff/core.toml` in the same CI run, on the extracted core.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | DRC, kit's KLayout deck | no errors | 0 | | | met |
 | LVS | match | 63 devices and 10 ports | | | met |
-| core_spread (mV) | 400 or more | 389 | 236 | 485 | open |
+| core_spread (mV) | 400 or more | 389 | 236 | 456 | open |
 | planted fault core_inputs_crossed | caught | by LVS | | | met |
 
-The core measures 129.2 x 58.9 um (7614 um2) and carries 338 fF of extracted wiring capacitance. The run took 196 s of CPU time and 127 s of wall time on two cores, and ends SIGNOFF OPEN with core_spread on the pending list. The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
+The core measures 129.2 x 58.9 um (7614 um2) and carries 338 fF of extracted wiring capacitance. A separate run with `-j 2` took 196 s of CPU time and 127 s of wall time, and the CI run ends SIGNOFF OPEN with core_spread on the pending list. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
 
 ## 4. Use
 
-The project needs the `signoff` command, which is its sign-off. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, python3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command, which is its sign-off. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, Magic, python3 with numpy, pytest and KLayout's Python module, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot scripts in `doc/` also need matplotlib.
 
 The main job runs the whole loop at typical and prints the exponent, the spread and the bits:
 
     make loop
 
-The tests build the netlists, run the unit tests and the map gate, and run `signoff run` on every configuration:
+The tests build the netlists and the drawn core, run the unit tests and the map gate, run `signoff run` on every configuration, and measure LU.b and the wide-metal spacing on the core's GDS:
 
     make test
 
-`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints.
+`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints. The map gate's failure passes `make` only while its row map_gate_corners stands in that file.
 
 ## 5. Documents
 

@@ -257,7 +257,7 @@ def test_mismatch_header_names_seed_and_mismatch_libraries():
 # ------------------------------------------------------------------------------
 
 def test_input_capacitance_read_from_log(tmp_path):
-    (tmp_path / "ngspice.log").write_text("Circuit: sweep\ninput_capacitance 0.3 1.2e-14\n"
+    (tmp_path / "map_gate.log").write_text("Circuit: sweep\ninput_capacitance 0.3 1.2e-14\n"
                                           "input_capacitance 0.6 2.5e-14\n")
     assert mapgate.input_capacitance(tmp_path) == [(0.3, 1.2e-14), (0.6, 2.5e-14)]
 
@@ -268,7 +268,7 @@ def test_input_capacitance_read_from_log(tmp_path):
     ("input_capacitance 0.3 nan-ish\n", "unreadable line"),
 ])
 def test_input_capacitance_missing_or_garbled_fails(tmp_path, text, message):
-    (tmp_path / "ngspice.log").write_text(text)
+    (tmp_path / "map_gate.log").write_text(text)
     with pytest.raises(DataError, match=message):
         mapgate.input_capacitance(tmp_path)
 

@@ -18,6 +18,7 @@ from pathlib import Path
 
 from texalo import mapgate
 from texalo.records import DataError
+from texalo.spicerun import failure
 
 # ------------------------------------------------------------------------------
 # Cases and limits
@@ -199,10 +200,10 @@ def run_deck(root, case, block, folder):
     cpu = usage.ru_utime + usage.ru_stime
     text = (folder / "ngspice.log").read_text(errors="replace")
 
-    if process.returncode != 0 or "rror" in text or "too small" in text:
-        stop = next((line.strip() for line in text.splitlines()
-                     if "rror" in line or "too small" in line), f"exit {process.returncode}")
-        return Outcome(case, block, False, "ngspice failed", [stop], cpu=cpu)
+    stop = failure(text)
+    if process.returncode != 0 or stop:
+        return Outcome(case, block, False, "ngspice failed", [stop or f"exit {process.returncode}"],
+                       cpu=cpu)
     found = figures(text)
     passed, summary, reasons = JUDGES[block](found)
 

@@ -5,7 +5,6 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ import numpy as np
 from texalo.maptable import MapTable
 from texalo.period import smallest_period
 from texalo.records import DataError, column_index, read_wrdata
+from texalo.spicerun import run_deck
 
 # ------------------------------------------------------------------------------
 # Gate conditions
@@ -160,13 +160,11 @@ def simulate(root, folder, deck_name, header):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
     (folder / "corner.spice").write_text(header)
-    deck = (root / "benches" / deck_name).read_text().replace("$ROOT", str(root))
-    (folder / deck_name).write_text(deck)
-    run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                         text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "rror" in run.stdout + run.stderr:
-        raise DataError(f"{folder}: ngspice failed, see ngspice.log")
+    try:
+        run_deck(root / "benches" / deck_name, folder, {"ROOT": root},
+                 env=dict(os.environ, PDK="ihp-sg13g2"))
+    except DataError as error:
+        raise DataError(f"ngspice failed: {error}") from None
     return folder / "gate.dat"
 
 
@@ -189,15 +187,15 @@ def sweep(root, corner, folder):
 def input_capacitance(folder):
     """Input level and capacitance pairs that the sweep deck printed."""
     pairs = []
-    for line in (folder / "ngspice.log").read_text().splitlines():
+    for line in (folder / "map_gate.log").read_text().splitlines():
         if line.startswith("input_capacitance"):
             try:
                 _, level, value = line.split()
                 pairs.append((float(level), float(value)))
             except ValueError:
-                raise DataError(f"{folder}/ngspice.log: unreadable line '{line}'")
+                raise DataError(f"{folder}/map_gate.log: unreadable line '{line}'")
     if not pairs:
-        raise DataError(f"{folder}/ngspice.log: no input capacitance printed")
+        raise DataError(f"{folder}/map_gate.log: no input capacitance printed")
     return pairs
 
 

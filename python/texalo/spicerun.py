@@ -40,7 +40,7 @@ def failure(log):
     return None
 
 
-def run_deck(template, folder, values, simulator=("ngspice", "-b")):
+def run_deck(template, folder, values, simulator=("ngspice", "-b"), env=None):
     """Render template into folder, run it there in batch mode and check its log."""
     template = Path(template)
     folder = Path(folder)
@@ -53,7 +53,7 @@ def run_deck(template, folder, values, simulator=("ngspice", "-b")):
     log = deck.with_suffix(".log")
     try:
         run = subprocess.run([*simulator, deck.name], cwd=folder, capture_output=True,
-                             text=True)
+                             text=True, env=env)
     except OSError as error:
         raise DataError(f"{deck}: cannot start {simulator[0]} ({error})") from None
     text = run.stdout + run.stderr

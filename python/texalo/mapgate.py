@@ -160,28 +160,28 @@ def simulate(root, folder, deck_name, header):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
     (folder / "corner.spice").write_text(header)
+    (folder / "cells.spice").write_text("".join(
+        f".include {root}/build/netlist/{cell}.spice\n" for cell in ("map_cell", "vb_ladder")))
+    values = {"ROOT": root, "SIGNOFF_HEADER": (folder / "corner.spice").resolve(),
+              "SIGNOFF_NETLIST": (folder / "cells.spice").resolve()}
     try:
-        run_deck(root / "benches" / deck_name, folder, {"ROOT": root},
+        run_deck(root / "benches" / deck_name, folder, values,
                  env=dict(os.environ, PDK="ihp-sg13g2"))
     except DataError as error:
         raise DataError(f"ngspice failed: {error}") from None
-    return folder / "gate.dat"
 
 
-def tables(path, codes):
+def table(path, output, instance, code):
     names, data = read_wrdata(path)
-    result = []
-    for code in codes:
-        output = data[:, column_index(path, names, f"v(out{code})")]
-        current = data[:, column_index(path, names, f"@n.xmap{code}.xm4.nsg13_lv_pmos[ids]")]
-        result.append((MapTable(data[:, 0], output, name=f"{path} code {code}"),
-                       float(np.abs(current).max())))
-    return result
+    current = data[:, column_index(path, names, f"@n.{instance}.xm4.nsg13_lv_pmos[ids]")]
+    return (MapTable(data[:, 0], data[:, column_index(path, names, output)],
+                     name=f"{path} code {code}"), float(np.abs(current).max()))
 
 
 def sweep(root, corner, folder):
-    path = simulate(root, folder, "map_gate.sp", corner_header(corner))
-    return tables(path, range(CODES))
+    simulate(root, folder, "map_gate.sp", corner_header(corner))
+    return [table(folder / "gate.dat", f"v(out{code})", f"xmap{code}", code)
+            for code in range(CODES)]
 
 
 def input_capacitance(folder):
@@ -199,12 +199,11 @@ def input_capacitance(folder):
     return pairs
 
 
-def mismatch_sample(root, corner, seed, folder, code=DEFAULT_CODE):
-    header = corner_header(corner, seed) + "".join(
-        f".param sel{bit}={corner['vdd'] if code >> bit & 1 else 0}\n" for bit in range(3))
-    path = simulate(root, folder, "map_gate_mismatch.sp", header)
-    (table, peak), = tables(path, [0])
-    return judge(table, code, corner["vdd"], corner["name"], peak)
+def mismatch_sample(root, corner, seed, folder):
+    """The loop bench's own map deck, at the bench's select code."""
+    simulate(root, folder, "loop_map.sp", corner_header(corner, seed))
+    map_table, peak = table(folder / "map.dat", "v(map_out)", "xmap", DEFAULT_CODE)
+    return judge(map_table, DEFAULT_CODE, corner["vdd"], corner["name"], peak)
 
 
 def gate_corner(root, corner, folder):

@@ -70,12 +70,14 @@ sign-off run), above the 10 mV budget. This stays open and is listed in the pend
 
 The same sizes fail the gate at ss_cold for every code: the vertex output
 (0.33 to 0.38 V) falls below M1's turn-on, the orbit meets the flat top and
-every start is periodic. At ff_hot codes 1, 3 and 5 pass (map gate in the
-clean-clone CI run). One common code for all three corners is not reached.
+every start is periodic. At ff_hot codes 1, 3 and 5 passed the gate's earlier
+conditions (map gate in the first clean-clone CI run), and codes 1, 2, 3 and 5
+pass its present ones (``make gate``). One common code for all three corners is
+not reached.
 Code 3 passes the gate at ff_hot, yet the loop bench there gave 2 ones in 300
 bits against 22 % ones for the gate's worst start while the strobe fell from the
 rhigh ramp. With the strobe on ph1_late (section 8) the loop bench at ff_hot
-gives 91 ones and no bad bits. Which part of the old strobe timing caused the
+gives 88 ones and no bad bits (clean-clone CI run). Which part of the old strobe timing caused the
 gap was not isolated. The rows at ss_cold are pending. The follower drop is already reduced by tying M3's body to its source,
 so the next lever is the vertex height against the supply at ss_cold.
 

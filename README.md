@@ -34,7 +34,7 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run (`bash .ci/run`, HOME empty, on commit 87cf64e) of `signoff run signoff/texalo.toml` on the schematic netlists with estimated wire loads, and of `signoff run signoff/core.toml` on the extracted core. Rows not met are listed in `signoff/pending` with their reasons.
+The figures below come from the clean-clone CI run (`bash .ci/run`, HOME empty, on commit 277cddd) of `signoff run signoff/texalo.toml` on the schematic netlists with estimated wire loads, and of `signoff run signoff/core.toml` on the extracted core. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The loop bench is a command bench that runs a `.dc` of map_cell on its own ladde
 
 The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.578 nat/cycle for the worst of 50 starts, 661 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 3 of 10 mismatch samples. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
 
-The CI run took 13 min 44 s of wall time and 4992 s (83 min) of CPU time on 8 cores.
+The CI run took 12 min 42 s of wall time and 4766 s (79 min) of CPU time on 8 cores.
 
 ## 3. Layout
 

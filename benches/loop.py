@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from texalo import loop                      # noqa: E402
+from texalo.holdcaps import placeholders     # noqa: E402
 from texalo.lyapunov import estimate         # noqa: E402
 from texalo.maptable import MapTable         # noqa: E402
 from texalo.records import DataError, Record  # noqa: E402
@@ -51,6 +52,7 @@ def main():
 
     # Map first, so that a map that fails costs no transient
     try:
+        values.update(placeholders(values["SIGNOFF_NETLIST"]))
         run_deck(ROOT / "benches/loop_map.sp", folder, values)
         run_deck(ROOT / "benches/loop.sp", folder, values)
         figures(folder, vdd)

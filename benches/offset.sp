@@ -3,7 +3,10 @@ Texalo slicer offset testbench
 * offset.sp  Slicer offset inside chaos_core, hold nodes floating
 * ==============================================================================
 
-.include $ROOT/spice/chaos_core.spice
+* Rendered by benches/deck.py, which fills in the corner header, the cells and
+* the hold capacitors
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/benches/select_code.spice
 
 * ------------------------------------------------------------------------------
@@ -34,9 +37,10 @@ cbit    bit 0 5f
 * ------------------------------------------------------------------------------
 .param difference=0
 * The kit's cap_cmim holds its charge behind a 55 mOhm series resistor, so
-* its inner node takes the same initial value.
+* its inner node takes the same initial value. The capacitor's name comes from
+* the netlist, where the extracted core numbers it.
 .ic v(xcore.hold1)={vdd/2+difference/2} v(xcore.vref_held)={vdd/2-difference/2}
-+ v(xcore.xc1.1)={vdd/2+difference/2} v(xcore.xc3.1)={vdd/2-difference/2}
++ v(xcore.$CAP_HOLD1.1)={vdd/2+difference/2} v(xcore.$CAP_VREF_HELD.1)={vdd/2-difference/2}
 .save v(bit) v(vdd) v(xcore.hold1) v(xcore.vref_held)
 
 * ------------------------------------------------------------------------------

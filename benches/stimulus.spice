@@ -36,3 +36,7 @@ rtick   tick 0 1meg
 * ------------------------------------------------------------------------------
 xdut    clk sel0 sel1 sel2 vref bit vdd 0 texalo
 cbit    bit 0 5f
+
+* The output latch has a balanced solution too, which the start's operating
+* point would otherwise find.
+.nodeset v(bit)=0

@@ -2,8 +2,6 @@
 * texalo.spice  Entropy source top level
 * ==============================================================================
 
-.include chaos_core.spice
-
 .subckt texalo clk sel0 sel1 sel2 vref bit vdd vss
 xclock  clk ph1 ph1b ph2 ph2b strobe vdd vss nonoverlap
 xbias   sel0 sel1 sel2 vb vdd vss vb_ladder

@@ -24,9 +24,18 @@ def fake_ngspice(folder, body):
     return folder
 
 
+CORE = """.subckt chaos_core ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss
+xc1 hold1 vss cap_cmim w=4.08u l=4.08u
+xc2 hold2 vss cap_cmim w=4.08u l=4.08u
+xc3 vref_held vss cap_cmim w=4.08u l=4.08u
+.ends chaos_core
+"""
+
+
 def run_bench(tmp_path, simulator, **extra):
     run = tmp_path / "run"
     run.mkdir()
+    (tmp_path / "cells.spice").write_text(CORE)
     env = dict(os.environ, PATH=f"{simulator}{os.pathsep}{os.environ['PATH']}",
                SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.2")

@@ -71,8 +71,8 @@ def decision_margin(record, first, count, vdd):
     """
     strobe = crossings(record, "v(xdut.strobe)", vdd / 2, rising=True)
     ph2 = crossings(record, "v(xdut.ph2)", vdd / 2, rising=True)
-    split = np.abs(record.sample("v(xdut.xcore.xslicer.xn)", record.time)
-                   - record.sample("v(xdut.xcore.xslicer.yn)", record.time))
+    split = np.abs(record.sample("v(xdut.xcore.xslicer_xn)", record.time)
+                   - record.sample("v(xdut.xcore.xslicer_yn)", record.time))
     margins = []
     for cycle in range(first, first + count):
         begin, end = cycle_start(cycle), cycle_start(cycle + 1)

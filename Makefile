@@ -118,3 +118,16 @@ test: setup netlist unit gate signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Model tables and plots, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: model-cases bifurcation
+
+# The committed tables at tt feed the health test's bench.
+model-cases: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
+	PYTHONPATH=python python3 -m texalo.modeltables --corner tt --out tests/cases/model_tt
+
+bifurcation: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
+	PYTHONPATH=python python3 doc/plot_bifurcation.py

@@ -65,9 +65,9 @@ digits, so the model and the Python side interpolate the same numbers.
 
 The tables of all eight codes at tt, from the map gate's DC sweep of map_cell
 on its own ladder, are kept in ``tests/cases/model_tt`` and are rewritten by
-``make model-cases``. The health test's bench reads them with
-``+map_dir=tests/cases/model_tt +sel=3 +vref=0.6``. The sweep runs from 0 to
-1.35 V in 1 mV steps.
+``make model-cases``. A bench reads them with ``+map_dir=tests/cases/model_tt``
+and the default code on sel (3), and the defaults of vref and the initial
+values suit tt. The sweep runs from 0 to 1.35 V in 1 mV steps.
 
 3. Hold noise
 =============

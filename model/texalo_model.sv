@@ -5,13 +5,13 @@
 `timescale 1ns/1ps
 
 module texalo_model #(
-  parameter real    VREF      = 0.6,
-  parameter real    V_OS      = 0.0,
-  parameter real    SIGMA     = 0.0,
-  parameter real    H1_INIT   = 0.6,
-  parameter real    H2_INIT   = 0.6,
-  parameter longint SEED      = 1,
-  parameter int     MAX_ROWS  = 4096
+  parameter real    VREF     = 0.6,
+  parameter real    V_OS     = 0.0,
+  parameter real    SIGMA    = 0.0,
+  parameter real    H1_INIT  = 0.6,
+  parameter real    H2_INIT  = 0.6,
+  parameter longint SEED     = 1,
+  parameter int     MAX_ROWS = 4096
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -30,13 +30,13 @@ module texalo_model #(
   integer      cycle;
 
   initial begin
-    if (!$value$plusargs("vref=%f", vref))          vref = VREF;
-    if (!$value$plusargs("v_os=%f", v_os))          v_os = V_OS;
-    if (!$value$plusargs("sigma=%f", sigma))        sigma = SIGMA;
-    if (!$value$plusargs("h1_init=%f", h1_init))    h1_init = H1_INIT;
-    if (!$value$plusargs("h2_init=%f", h2_init))    h2_init = H2_INIT;
-    if (!$value$plusargs("seed=%d", seed))          seed = SEED;
-    if (!$value$plusargs("map_dir=%s", map_dir))    map_dir = ".";
+    if (!$value$plusargs("vref=%f", vref))             vref = VREF;
+    if (!$value$plusargs("v_os=%f", v_os))             v_os = V_OS;
+    if (!$value$plusargs("sigma=%f", sigma))           sigma = SIGMA;
+    if (!$value$plusargs("h1_init=%f", h1_init))       h1_init = H1_INIT;
+    if (!$value$plusargs("h2_init=%f", h2_init))       h2_init = H2_INIT;
+    if (!$value$plusargs("seed=%d", seed))             seed = SEED;
+    if (!$value$plusargs("map_dir=%s", map_dir))       map_dir = ".";
     if (!$value$plusargs("map_prefix=%s", map_prefix)) map_prefix = "code";
     if (sigma < 0.0)
       $fatal(1, "texalo_model: sigma %g is negative", sigma);

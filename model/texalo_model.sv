@@ -180,8 +180,8 @@ module texalo_model #(
     else begin
       if ($isunknown(sel))
         $fatal(1, "texalo_model: select code unknown at cycle %0d", cycle);
-      if (sel != loaded_code)
-        load_table(sel);
+      if (int'(sel) != loaded_code)
+        load_table(int'(sel));
       raw_bit <= (h1 > vref + v_os);
       h2 = map(h1) + draw();
       if (trace != 0)

@@ -150,25 +150,39 @@ model`` on the schematic netlists with estimated wire loads.
 =========================== ======== ======== ========
 Figure                      tt       ss_cold  ff_hot
 =========================== ======== ======== ========
-lyapunov                    0.683
-lyapunov_noisy              0.631
-lyapunov_transistor         0.543
-lyapunov_error              0.141
-min_entropy                 0.895
-ones_share                  0.534
-noise_sigma_mv              0.657
-offset_lyapunov_min         0.287
-offset_periodic             0
+lyapunov                    0.683    -0.061   0.855
+lyapunov_noisy              0.631    -0.060   0.775
+lyapunov_transistor         0.543    -0.057   0.656
+lyapunov_transistor_sem     0.034    0.000    0.075
+lyapunov_error              0.141    0.005    0.199
+min_entropy                 0.895    0        0.469
+ones_share                  0.534    0        0.281
+noise_sigma_mv              0.657    0.503    0.709
+noise_ktc_mv                0.407    0.388    0.445
+resistor_noise_ratio_map    1.000    1.000    1.000
+offset_lyapunov_min         0.287    -0.081   -0.017
+offset_periodic             0        1        1
 =========================== ======== ======== ========
 
-The model misses the transistors by 0.141 nat/cycle at tt, against the
-specification's 0.1. The transistor orbit is split into two bands (hold1 from
-0.40 to 0.61 V, 22% ones), while the model on the same table merges them (53%
-ones). The loop's samples lie up to 52 mV above the DC map, on average, for
-inputs from 0.6 to 0.65 V, where the map is steepest, and this residual moves
-the loop across the band-merging point. The model carries no such residual.
-The -5 mV shift lowers the model exponent to 0.287, below the design check's
-0.3.
+The model meets the specification's 0.1 nat/cycle at ss_cold, where both the
+model and the transistor loop settle to one point, and misses it at tt
+(0.141) and ff_hot (0.199). Both misses come from the loop's residual against
+the DC map, which the model does not carry. At tt the transistor orbit is
+split into two bands (hold1 from 0.40 to 0.61 V, 22% ones), while the model
+on the same table merges them (53% ones). The loop's samples lie 22 to 52 mV
+above the DC map, on average, for inputs from 0.55 to 0.65 V, where the map
+is steepest, and this moves the loop across the band-merging point. At
+ff_hot both orbits span 0.39 to 0.91 V with 28 to 30% ones, but the samples
+lie 10 to 14 mV below the map at 0.35 to 0.45 V and 32 mV above it at 0.45 to
+0.5 V, so the two orbits weight the steep branch differently. The 300-cycle
+transistor exponent also carries a block standard error of 0.075 nat/cycle
+there. The design check fails at every corner. The -5 mV shift lowers the
+model exponent to 0.287 at tt, and at ff_hot one shift ends in a periodic
+orbit.
+
+The min-entropy of the model at tt rests on its merged orbit. The transistor
+loop's 22% ones at tt would give a most-common-value min-entropy of about
+0.36 bit/bit over a long record.
 
 5. Codes and corners
 ====================

@@ -96,6 +96,19 @@ def test_noiseless_run_has_no_residual(image, tmp_path):
     assert np.max(np.abs(trace.h2 - table.value(trace.h1))) < MATCH
 
 
+def test_typical_tables_run_at_every_code(image, tmp_path):
+    folder = CASES.parent / "model_tt"
+    for code in range(8):
+        trace = run_model(image, tmp_path, code, 200, folder, name=f"code{code}")
+        assert np.all((trace.h1 > 0.3) & (trace.h1 < 1.2))
+    trace = run_model(image, tmp_path, CODE, 2001, folder)
+    rows = np.loadtxt(folder / f"code{CODE}.dat", comments="#")
+    table = MapTable(rows[:, 0], rows[:, 1])
+    result = estimate(trace.h1, trace.h2[:2000], table, table, 2000, MATCH)
+    assert result.lyapunov > 0.3
+    assert 0.2 < trace.bit.mean() < 0.8
+
+
 # ------------------------------------------------------------------------------
 # Pair check on model samples
 # ------------------------------------------------------------------------------

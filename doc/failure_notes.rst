@@ -99,6 +99,17 @@ cap_cmim holds its charge on an inner node behind a 55 mOhm resistor, so an
 initial condition on the port alone was pulled back to 0 V at the first time
 point. The benches now set the inner node as well.
 
+The extracted core numbers its capacitors (X36 and so on), so the inner node
+has no fixed name there. A start from an operating point with the held nodes
+forced was tried first, because it needs no inner name. It failed in the
+offset bench: at 4 of 16 bisection steps of mismatch sample 2 at tt the
+operating point failed gmin and source stepping, ngspice fell back to a
+transient operating point that ignored the forced values, and the sample gave
+85 mV against -2.9 mV for sample 1 (``signoff sim signoff/texalo.toml offset
+--corner tt --samples 2 --schematic``). The benches now take each hold
+capacitor's name from the netlist that they simulate (``texalo.holdcaps``) and
+keep the start with ``uic``.
+
 6. Netlisting the select tree
 =============================
 

@@ -1,0 +1,10 @@
+# ==============================================================================
+# post_cts.tcl  Timing repair once the clock tree is built
+# ==============================================================================
+
+set ::clock_tree_built 1
+source $::env(HEALTH_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

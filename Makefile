@@ -95,6 +95,18 @@ rules:
 	PYTHONPATH=python python3 -m texalo.rules $(GDS) $(TOP) $(ABSENT:%=--absent %)
 
 # ------------------------------------------------------------------------------
+# Health test: Icarus benches and the stock flow
+# ------------------------------------------------------------------------------
+
+.PHONY: health health-flow
+
+health:
+	python3 benches/health.py
+
+health-flow:
+	python3 benches/health_flow.py
+
+# ------------------------------------------------------------------------------
 # Loop at typical, tests and sign-off
 # ------------------------------------------------------------------------------
 

@@ -90,8 +90,9 @@ def cutoffs(entropy=DESIGN_MIN_ENTROPY, window=APT_WINDOW, alpha_exponent=ALPHA_
     # alarm completes at a sample that ends rct equal samples after a change.
     rct_rate = sum((1 - share) * share ** rct for share in (likely, 1 - likely))
 
-    # The window's first sample is counted in B, so for an IID source B is
-    # 1 + Binomial(W - 1, p) and the alarm is a little likelier than alpha.
+    # B counts the window's first sample, so for an IID source the window fails
+    # only through 1 + Binomial(W - 1, p) after a first sample of either value.
+    # This is a little below the tail of Binomial(W, p) that sets the cutoff.
     rest = window - 1
     apt_window = (likely * float(binomial_tail(rest, likely, apt - 1))
                   + (1 - likely) * float(binomial_tail(rest, 1 - likely, apt - 1)))

@@ -136,6 +136,7 @@ apt_biased_zero       the same with the values exchanged               in the fi
 apt_at_cutoff         exactly 915 matches a window                     in the first window
 apt_below_cutoff      exactly 914 matches in each of 4 windows         none
 apt_first_minority    biased window that opens with the rarer value    in the second window
+alarm_sticky          alarm, then 2048 alternating samples             stays asserted
 reset_clears          alarm, mid-cycle reset, two runs of 134 across   cleared at once, then
                       a reset                                          none
 ===================== ================================================ ====================
@@ -151,7 +152,7 @@ The following table gives the results of ``python3 benches/health.py``
 ====================== ====== =======
 Figure                 Limit  Result
 ====================== ====== =======
-health.failures        0      0 of 11
+health.failures        0      0 of 12
 health.unknown_outputs 0      0
 ====================== ====== =======
 
@@ -161,7 +162,7 @@ run near 21, so the model's bits are strongly correlated and the healthy case
 passes by two samples only. H = 0.30 is therefore not supported by the model
 at tt, whatever its single-sample min-entropy. The design value must come from
 an estimate that accounts for correlation, and the repetition cutoff will rise
-with it. The benches took 34 s of CPU time.
+with it. The benches took 28 to 34 s of CPU time.
 
 The planted fault ``tests/faults/apt_count_not_restarted.patch`` keeps the
 adaptive proportion count running from one window into the next. The bench

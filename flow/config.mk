@@ -4,12 +4,12 @@
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-export DESIGN_NAME     = health_test
-export DESIGN_NICKNAME = health_test
-export PLATFORM        = ihp-sg13g2
+export DESIGN_NAME        = health_test
+export DESIGN_NICKNAME    = health_test
+export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES   = $(FLOW_DIR)/../rtl/health_test.sv
-export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/health_test.sv
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # ------------------------------------------------------------------------------

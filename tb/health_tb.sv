@@ -35,7 +35,7 @@ module health_tb;
     // Patterns
     // -------------------------------------------------------------------------
 
-    typedef enum {STUCK, SPREAD, FIRST_MINORITY} shape_t;
+    typedef enum {STUCK, SPREAD, FIRST_MINORITY, ALTERNATE} shape_t;
 
     // SPREAD places minority samples evenly, so that runs stay far below the
     // repetition cutoff and every window holds exactly `minority` of them.
@@ -44,11 +44,12 @@ module health_tb;
         integer place;
         place = index % apt_window;
         case (shape)
-            STUCK:   return majority;
-            SPREAD:  return ((place + 1) * minority) % apt_window < minority ? !majority
-                                                                              : majority;
-            default: return index == 0 ? !majority
-                                       : pattern(SPREAD, majority, minority, index);
+            STUCK:     return majority;
+            ALTERNATE: return index % 2 == 0 ? majority : !majority;
+            SPREAD:    return ((place + 1) * minority) % apt_window < minority ? !majority
+                                                                                : majority;
+            default:   return index == 0 ? !majority
+                                         : pattern(SPREAD, majority, minority, index);
         endcase
     endfunction
 
@@ -174,6 +175,24 @@ module health_tb;
               $sformatf("alarm_at %0d within %0d", alarm_at, rct_cutoff));
     endtask
 
+    // A balanced stream after the alarm must leave it asserted.
+    task automatic alarm_sticky(string name);
+        integer alarm_at, index, dropped;
+        reset_dut();
+        drive(STUCK, 1'b1, 0, rct_cutoff, alarm_at);
+        dropped = 0;
+        for (index = 0; index < 2 * apt_window; index++) begin
+            @(negedge clk);
+            forced_bit = pattern(ALTERNATE, 1'b0, 0, index);
+            @(posedge clk);
+            #1;
+            if (alarm !== 1'b1 && dropped == 0)
+                dropped = index + 1;
+        end
+        judge(name, alarm_at == rct_cutoff && dropped == 0,
+              $sformatf("alarm_at %0d dropped_at %0d", alarm_at, dropped));
+    endtask
+
     // -------------------------------------------------------------------------
     // Reset
     // -------------------------------------------------------------------------
@@ -251,6 +270,7 @@ module health_tb;
                    expected_apt(FIRST_MINORITY, 1'b1, beyond, windows),
                    apt_window + apt_cutoff, 2 * apt_window);
 
+        alarm_sticky("alarm_sticky");
         reset_clears("reset_clears");
 
         $display("health_tb: result failures %0d cases %0d", failures, cases);

@@ -144,12 +144,12 @@ def test_failed_case_is_counted():
     (bench_text().rsplit("health_tb: result", 1)[0], "no single closing result"),
     (bench_text(cases=BENCH_CASES[:-1]), "missing"),
     (bench_text(cycles=10), "healthy samples"),
-    (bench_text().replace("cases 11", "cases 12"), "disagrees"),
+    (bench_text().replace("cases 12", "cases 13"), "disagrees"),
     (bench_text().replace("failures 0", "failures 1"), "disagrees"),
     (bench_text().replace("case stuck_one pass", "case stuck_one passed"), "unreadable"),
     (bench_text().replace("result failures 0", "result failures zero"), "unreadable"),
     ("FATAL: texalo_model: cannot read map table\n" + bench_text(), "unreadable"),
-    (bench_text() + "health_tb: result failures 0 cases 11\n", "no single closing result"),
+    (bench_text() + "health_tb: result failures 0 cases 12\n", "no single closing result"),
 ])
 def test_missing_or_garbled_bench_output_fails(text, message):
     with pytest.raises(DataError, match=message):

@@ -8,7 +8,7 @@ from texalo.records import DataError
 
 BENCH_CASES = ("healthy_model", "stuck_zero", "stuck_one", "model_then_stuck_zero",
                "model_then_stuck_one", "apt_biased_one", "apt_biased_zero", "apt_at_cutoff",
-               "apt_below_cutoff", "apt_first_minority", "reset_clears")
+               "apt_below_cutoff", "apt_first_minority", "alarm_sticky", "reset_clears")
 
 BENCH_LINES = {
     "cutoffs": re.compile(r"health_tb: cutoffs rct (\d+) apt (\d+) window (\d+)"),

@@ -194,7 +194,7 @@ hold slack, slow             0 or more 0.401 ns
 hold slack, fast             0 or more 0.135 ns
 standard cells                         167
 die area                               15,340 um2
-CPU time                               87 s
+CPU time                               85 to 89 s
 ============================ ========= ===========
 
 Route violations count the detailed router's DRC errors and the nets with

@@ -132,6 +132,16 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Model at tt on a fresh sweep
+# ------------------------------------------------------------------------------
+
+# The planted R1 fault's own test: the model bench's agreement row already
+# misses at tt and ff_hot on the clean design, so it cannot show the fault.
+.PHONY: model-check
+model-check: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
+	PYTHONPATH=python python3 -m texalo.modelcheck
+
+# ------------------------------------------------------------------------------
 # Model tables and plots, outside CI
 # ------------------------------------------------------------------------------
 

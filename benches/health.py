@@ -18,7 +18,7 @@ from texalo.records import DataError                          # noqa: E402
 MAP_TABLE      = "tests/cases/model_tt/code3.dat"   # tt DC table at the default code
 MODEL          = "model/texalo_model.sv"
 SELECT_FILE    = "benches/select_code.spice"
-MODEL_SIGMA    = 0.41e-3   # V, kT/C of a 25 fF hold capacitor at 27 C
+MODEL_SIGMA    = 0.657e-3  # V, the model bench's hold noise estimate at tt
 MODEL_SEED     = 1
 HEALTHY_CYCLES = 1_000_000
 RESET_CYCLES   = 3000

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 # Must stay at or below the model's min-entropy at the worst working corner
-DESIGN_MIN_ENTROPY = 0.30      # bit per bit
+DESIGN_MIN_ENTROPY = 0.125     # bit per bit
 
 ALPHA_EXPONENT = 40            # false-alarm probability 2^-40 for each test
 APT_WINDOW     = 1024

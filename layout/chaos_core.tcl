@@ -143,7 +143,7 @@ proc crowded {x list} {
 }
 
 proc draw_channels {risers} {
-    global pins track riser_top
+    global pins track riser_top riser_bottom extent
     array set col $risers
     foreach key [array names track] {
         lassign [split $key ,] chan net
@@ -164,8 +164,10 @@ proc draw_channels {risers} {
         if {[info exists col($net)] && [llength $xs] > 0} {
             via via3 $col($net) $y
             if {![info exists riser_top($net)] || $riser_top($net) < $y} { set riser_top($net) $y }
+            if {![info exists riser_bottom($net)] || $riser_bottom($net) > $y} { set riser_bottom($net) $y }
             lappend xs $col($net)
         }
+        if {[info exists extent($key)] && [llength $xs] > 0} { lappend xs {*}$extent($key) }
         if {[llength $xs] > 1} {
             hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
         }
@@ -173,11 +175,17 @@ proc draw_channels {risers} {
 }
 
 # A riser ends at its top via or at the block's reach, whichever is higher,
-# because the unused length above only adds coupling to its neighbours.
-proc draw_risers {risers y1 reach} {
-    global riser_top
+# because the unused length above only adds coupling to its neighbours. A net
+# that stays inside the block runs only between its own tracks.
+proc draw_risers {risers y1 reach {inner {}}} {
+    global riser_top riser_bottom
     set ends {}
     foreach {net x} $risers {
+        if {$net in $inner} {
+            vwire m4 $x [expr {$riser_bottom($net) - 0.16}] [expr {$riser_top($net) + 0.16}]
+            lappend ends $net [expr {$riser_top($net) + 0.16}]
+            continue
+        }
         set y2 $reach
         if {[info exists riser_top($net)]} { set y2 [expr {max($y2, $riser_top($net) + 0.16)}] }
         vwire m4 $x $y1 $y2
@@ -186,17 +194,25 @@ proc draw_risers {risers y1 reach} {
     return $ends
 }
 
+# Track stretch: extra x positions that a track is drawn out to, with no via
+proc stretch {net chan args} {
+    global extent
+    lappend extent($chan,$net) {*}$args
+}
+
 proc reset_nets {} {
-    global pins track
+    global pins track extent
     array unset pins
     array unset track
+    array unset extent
 }
 
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
 # NMOS gates face down, PMOS gates face up, so source and drain pins of both
-# rows meet in the channel between them. A row entry is {name w l d g s}.
+# rows meet in the channel between them. A row entry is {name w l d g s}, and
+# an NMOS entry {- 0 gap} leaves an empty gap in the row.
 proc half {w l} { expr {$l / 2.0 + 0.19 + 0.31} }
 
 # Own vias on the generator's contacts: the source and drain strips are
@@ -224,6 +240,10 @@ proc nrow {tag x0 ybot devs} {
     set first 1
     foreach dev $devs {
         lassign $dev name w l d g s body
+        if {$name eq "-"} {
+            set x [expr {$x + $l}]
+            continue
+        }
         if {$body ne ""} {
             set x [expr {$x + ($first ? 2.0 : 3.8)}]
             set first 0
@@ -314,11 +334,15 @@ proc tie {kind net chan x1 x2 y} {
 # Block of one NMOS row and one PMOS row
 # ------------------------------------------------------------------------------
 # Returns the block's width and height. Channel lists name the nets of each
-# channel from the bottom up; risers pair a net with its Metal4 column.
-proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
-    global pitch riser_top reach
+# channel from the bottom up; risers pair a net with its Metal4 column. Inner
+# nets have risers only between their own tracks, and stretches list extra x
+# positions per net and channel.
+proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}}} {
+    global pitch riser_top riser_bottom reach
     reset_nets
     array unset riser_top
+    array unset riser_bottom
+    foreach {net chan xs} $stretches { stretch $net $chan {*}$xs }
     set nw [lindex [lsort -real -decreasing [lmap d $ndevs {lindex $d 1}]] 0]
     set pw [lindex [lsort -real -decreasing [lmap d $pdevs {lindex $d 1}]] 0]
 
@@ -344,7 +368,7 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {wmax_n 0} {wmax_p 0}} {
     tie ntap vdd pu [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $yntie
 
     draw_channels $risers
-    set ends [draw_risers $risers $y0 $reach($tag)]
+    set ends [draw_risers $risers $y0 $reach($tag) $inner]
     global mode
     if {$mode eq "blocks"} {
         foreach {net x} $risers { label_pin $net m4 $x [expr {[dict get $ends $net] - 0.15}] }
@@ -409,25 +433,35 @@ proc draw_map {} {
 # Comparator
 # ------------------------------------------------------------------------------
 # The input pair, the latch NMOS and the latch PMOS are each split in two and
-# placed ABBA between dummies of the same size.
+# placed ABBA between dummies of the same size. Apart from the clock buffers,
+# the input pair and the tail switch, both rows are mirror images about the
+# latch's centre (x = 12.96), and each latch net has its tracks and riser at
+# the mirror image of its twin's. Stretches draw a track out to its twin's
+# length where the ABBA order leaves it short.
 proc draw_comparator {} {
     fresh comparator
-    set risers {clk 0.8 clkb 1.4 strobe 2.0 out 2.6 outb 3.2 setb 3.8 seta 4.4
-                xn 5.0 yn 5.6 p 6.2 q 6.8 inp 7.4 inn 8.0 vss 8.6 vdd 9.2 tail 9.8
-                s1 10.4 s2 11.0}
+    set risers {clk 0.8 clkb 1.4 strobe 2.0 vss 2.6 vdd 3.2 out 3.8 setb 6.72
+                q 8.79 yn 12.66 xn 13.26 p 16.62 seta 19.2 outb 21.52
+                inp 25.05 inn 25.65}
+    set inner {clkb strobe setb seta p q xn yn outb}
+
+    # The row gap centres the NMOS latch under the PMOS latch. mn4a, mn4b,
+    # mi1a and mi1b have drain and source swapped, so that p faces q in both
+    # quads instead of yn or tail.
     set ndevs {
         {mb1n 0.3 0.13 clkb clk vss}   {mb2n 0.6 0.13 strobe clkb vss}
-        {ms1n 0.3 0.13 out setb vss}   {ms2n 0.3 0.13 out outb vss}
+        {- 0 2.46}
+        {ms2n 0.3 0.13 out outb vss}   {ms1n 0.3 0.13 out setb vss}
         {mv2n 0.6 0.13 setb yn vss}
         {dl1 0.5 0.2 vss vss vss}      {mn3a 0.5 0.2 xn yn p}
-        {mn4a 0.5 0.2 yn xn q}         {mn4b 0.5 0.2 q xn yn}
+        {mn4a 0.5 0.2 q xn yn}         {mn4b 0.5 0.2 yn xn q}
         {mn3b 0.5 0.2 p yn xn}         {dl2 0.5 0.2 vss vss vss}
-        {di1 1.0 0.5 vss vss vss}      {mi1a 1.0 0.5 p inp tail}
-        {mi2a 1.0 0.5 q inn tail}      {mi2b 1.0 0.5 tail inn q}
-        {mi1b 1.0 0.5 tail inp p}      {di2 1.0 0.5 vss vss vss}
-        {mt 2.0 0.13 tail strobe vss}
         {mv1n 0.6 0.13 seta xn vss}
         {ms3n 0.3 0.13 outb seta vss}  {ms4n 0.3 0.13 outb out vss}
+        {di1 1.0 0.5 vss vss vss}      {mi1a 1.0 0.5 tail inp p}
+        {mi2a 1.0 0.5 q inn tail}      {mi2b 1.0 0.5 tail inn q}
+        {mi1b 1.0 0.5 p inp tail}      {di2 1.0 0.5 vss vss vss}
+        {mt 2.0 0.13 tail strobe vss}
     }
     set pdevs {
         {mb1p 0.6 0.13 clkb clk vdd}   {mb2p 1.2 0.13 strobe clkb vdd}
@@ -439,13 +473,24 @@ proc draw_comparator {} {
         {mp5b 0.5 0.2 vdd yn xn}       {dp2 0.5 0.2 vdd vdd vdd}
         {mr3 0.3 0.13 p strobe vdd}    {mr1 0.3 0.13 xn strobe vdd}
         {mv1p 0.15 0.13 seta xn vdd}
-        {ms3p 0.6 0.13 s2 seta vdd}    {ms4p 0.6 0.13 outb out s2}
+        {ms4p 0.6 0.13 outb out s2}    {ms3p 0.6 0.13 s2 seta vdd}
     }
+    set stretches {
+        xn nd 11.01     xn pd 18.96     xn pu 11.01
+        yn nu {10.72 15.20}             yn pd 15.20
+        p nu 8.79       q nu 27.31
+        setb nu 8.70    seta pd 20.19
+        out nu 7.47     out pd 5.01
+    }
+
+    # The inputs sit on the top tracks of the gate channel, where no track
+    # that moves runs beside them. Only vss and strobe cross under their risers.
     set size [block cmp 0 0 $ndevs $pdevs \
-        {vss clk clkb setb outb yn xn inp inn strobe seta out} \
-        {vss clkb strobe out setb seta outb xn yn p q tail} \
-        {vdd clkb strobe s1 out setb yn q xn p seta s2 outb} \
-        {clk clkb setb outb yn strobe xn seta out vdd} $risers]
+        {vss strobe clk clkb out outb setb seta yn xn inp inn} \
+        {vss tail clkb strobe out outb setb seta - p xn yn q -} \
+        {clkb strobe s1 out setb seta outb s2 p xn yn q - vdd} \
+        {clk clkb setb outb out seta - yn - strobe - xn - vdd} \
+        $risers $inner $stretches]
     save comparator
     return [list $risers $size]
 }

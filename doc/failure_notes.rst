@@ -319,3 +319,108 @@ ss_cold, its neighbour and its mismatch condition stay open and listed. A
 sizing that meets them needs a falling branch whose slope rises by a factor of
 2.5 to 3 from ss_cold to ff_hot while staying linear, which this cell does not
 give.
+
+11. Slicer offset on the extracted core
+=======================================
+
+Once the loop benches ran the extracted chaos_core, the slicer's offset at tt
+was 172.6 and 205.8 mV in two mismatch samples
+(``signoff sim signoff/texalo.toml offset --corner tt --samples 2``), against
+a sigma near 5 mV on the schematic.
+
+Cause: the comparator's channel routing. Every net had its Metal4 riser in one
+column at the block's left edge and one Metal3 track per channel in the order
+of the channel lists, so most tracks ran from the column across the block to
+their pins. The hold1 track ran beside xn and its riser beside q, and the
+vref_held track ran beside the buffered strobe. Both inputs float on about
+46 fF, so every femtofarad to a node that swings 1.2 V at the strobe kicks the
+input by about 26 mV. The latch nets were unbalanced as well, because mv1n and
+one half of the SR latch sat beyond the input pair, far from the column.
+
+Fix: the NMOS row was reordered, with a gap after the clock buffers, so that
+both rows are mirror images about the latch's centre apart from the clock
+buffers, the input pair and the tail switch. The sizes, the ABBA order and the
+dummies are unchanged, and LVS still matches. In each NMOS quad one device pair
+has drain and source swapped, so p faces q and no longer faces yn or tail. Each
+latch net has its riser at the mirror image of its twin's, running only between
+its own tracks, and a track that the ABBA order leaves short is drawn out to
+its twin's length. The inputs take the top two tracks of the gate channel,
+where no moving track runs beside them, and rise at the input pair's centre,
+which is placed on the core's axis. tail, s1 and s2 stay in one channel and
+lost their risers.
+
+The following table lists the wiring capacitance before and after, summed
+over the coupling capacitors of each net pair in the netlist that
+``signoff extract signoff/core.toml chaos_core`` writes (xslicer prefixes
+dropped).
+
+============================================= ========= =========
+Net or net pair (fF)                          Before    After
+============================================= ========= =========
+hold1 to xn                                   1.58      0.00
+hold1 to q                                    0.67      0.01
+hold1, worst slicer net, strobe or bit        1.58      0.07
+vref_held to the buffered strobe              1.33      0.03
+vref_held, worst slicer net, strobe or bit    1.33      0.06
+hold1, total                                  21.05     17.60
+vref_held, total                              20.36     17.09
+p, total                                      19.04     9.69
+q, total                                      15.13     10.10
+xn, total                                     29.36     18.21
+yn, total                                     25.12     17.62
+seta, total                                   27.26     6.15
+setb, total                                   13.26     6.16
+p to yn                                       5.08      0.12
+q to xn                                       0.32      0.24
+p to xn                                       3.09      2.98
+q to yn                                       2.12      3.14
+p to tail                                     1.31      0.53
+q to tail                                     3.86      0.48
+core, all wiring                              338.1     279.1
+============================================= ========= =========
+
+The couplings of the inputs outside the slicer are unchanged: hold1 couples
+1.86 fF to out1, 1.19 fF to out2 and 0.21 and 0.23 fF to ph2 and ph2b, while
+vref_held couples 1.82 fF to dummy_out, 1.19 fF to vref and the same to ph2
+and ph2b. DRC and LVS pass and the planted fault core_inputs_crossed is still
+caught by LVS (``signoff run signoff/core.toml``). That run gives the core
+an area of 8156 um2, against 7614 um2 before, because the comparator has more
+tracks.
+
+The following table gives the offset after the change with
+``signoff sim signoff/texalo.toml offset --corner CORNER --samples N`` on the
+extracted core, and on the schematic with ``--schematic``. The run with no
+mismatch uses ``--samples 0``.
+
+=========== ======== ================ ================ =============
+Corner      Samples  Extracted (mV)   Schematic (mV)   Extracted
+                     sigma            sigma            range (mV)
+=========== ======== ================ ================ =============
+tt          0        1.6 (nominal)    -2.7 (nominal)
+tt          6        9.1              4.9              -5.9 to 15.9
+tt          12       8.1              5.4              -12.4 to 15.9
+ss_cold     4        7.4                               -3.0 to 13.2
+ff_hot      4        9.3                               -3.5 to 17.1
+=========== ======== ================ ================ =============
+
+The spread of the core bench fell with the change. The following table gives
+out1's spread (``signoff sim signoff/core.toml core --corner CORNER``, and the
+sign-off run above). Before the change, tt and ss_cold are the figures of the
+clean-clone CI run and ff_hot was rerun. The last row is the same bench deck
+rerun in ngspice with 3.45 fF from hold1 to vss and 3.27 fF from vref_held to
+vss added to the extracted netlist, which restores both hold nodes' earlier
+wiring capacitance.
+
+=================================== ====== ======== ========
+Spread of out1 (mV)                 tt     ss_cold  ff_hot
+=================================== ====== ======== ========
+before                              389    236      456.2
+after                               341.7  111.8    113.0
+after, earlier hold capacitance     348.8  123.3    488.8
+=================================== ====== ======== ========
+
+At ff_hot the extra capacitance alone brings the spread back, and restoring
+the three old input couplings instead gave 485.8 mV. So the loop sits at the
+edge of a periodic window at ff_hot, and a 7 % change of the hold node's
+capacitance moves it across. The core_spread row stays open in the pending
+file.

@@ -54,7 +54,7 @@ Register    Bits  Content
 =========== ===== ==========================================
 rct_started 1     a sample has arrived since reset
 rct_value   1     last sample
-rct_count   8     length of the current run, 1 to 135
+rct_count   9     length of the current run, 1 to 321
 apt_index   10    position of the next sample in its window
 apt_value   1     first sample of the current window
 apt_count   11    matches of apt_value in the window so far
@@ -75,32 +75,36 @@ exactly with integer arithmetic. H must not exceed the min-entropy that the
 model measures at the worst working corner.
 
 The following table gives the parameters at the design value of H. The RTL
-defaults must equal the generator's output, which a unit test checks.
+defaults must equal the generator's output, which a unit test checks. H is set
+well below the model's most-common-value estimate (0.89 bit per bit at tt and
+0.47 at ff_hot, model bench), because the model's bits are correlated
+(section 4). At ss_cold the loop settles at one point, so the source has no
+entropy there and the test is meant to raise its alarm.
 
 ============ ======= ==================================================
 Parameter    Value   Origin
 ============ ======= ==================================================
-H            0.30    design min-entropy in bit per bit, set in the
+H            0.125   design min-entropy in bit per bit, set in the
                      generator
-RCT_CUTOFF   135     1 + ceil(40/H)
-APT_CUTOFF   915     binomial critical value, P(B >= 915) = 7.41e-13
+RCT_CUTOFF   321     1 + ceil(40/H)
+APT_CUTOFF   995     binomial critical value, P(B >= 995) = 3.60e-13
 APT_WINDOW   1024    window of the standard for binary samples
 ============ ======= ==================================================
 
 For an IID source whose likelier value has probability 2^-H, a repetition
-alarm can end any run that follows a change of value, at a rate of
-1.21e-13 a sample. Because the count includes the window's first sample, an
-adaptive proportion alarm needs 914 matches among the other 1023 samples
-after a first sample of the likelier value. Its probability is 6.63e-13 a
-window, a little below the binomial tail that sets the cutoff. The following
-table gives the mean times between false alarms at 10 MS/s.
+alarm can end any run that follows a change of value. Because the count
+includes the window's first sample, an adaptive proportion alarm needs 994
+matches among the other 1023 samples after a first sample of the likelier
+value, a little less likely than the binomial tail that sets the cutoff. The
+following table gives the mean times between false alarms at 10 MS/s for such
+a source.
 
 ============================ ===========
 Test                         Mean time
 ============================ ===========
-repetition count             230 h
-adaptive proportion          42,900 h
-both                         229 h
+repetition count             401 h
+adaptive proportion          81,390 h
+both                         399 h
 ============================ ===========
 
 The figures are printed by the generator::
@@ -108,7 +112,16 @@ The figures are printed by the generator::
     PYTHONPATH=python python3 -m texalo.health_cutoffs [--entropy H] [--rate S/s]
 
 Note that these rates hold only for samples that are independent. The model's
-stream is not (section 4).
+stream is not. In 2 x 10^6 model cycles at tt (noise 0.657 mV, seed 1, run
+outside CI), the share of runs of at least k equal bits falls by a factor of
+about 0.91 for each added sample (from 0.116 at k = 20 to 1.4e-5 at k = 120),
+and the longest run is 127 samples, against about 21 for an IID stream with
+the same 54 % of ones. Extrapolated at 0.91 to 0.93 a sample, a false-alarm
+probability of 2^-40 a sample needs a repetition cutoff of about 270 to 320,
+which H = 0.125 gives. At ff_hot the same run gives 28 % ones and a longest
+run of 49, near what an IID stream gives. This extrapolation is an estimate,
+and the real false-alarm rate of the repetition test on the model's stream is
+not measured.
 
 4. Verification
 ===============
@@ -116,8 +129,8 @@ stream is not (section 4).
 The self-checking testbench (``tb/health_tb.sv``) runs health_test on the
 real-number model of the loop at tt and the default select code, and on
 forced patterns. The model reads the tt DC table of the default code from
-``tests/cases/model_tt/code3.dat`` with a hold noise sigma of 0.41 mV (kT/C of
-25 fF at 27 C) and seed 1. Each case resets health_test, and the expected
+``tests/cases/model_tt/code3.dat`` with a hold noise sigma of 0.657 mV (the
+model bench's estimate from .noise at tt) and seed 1. Each case resets health_test, and the expected
 alarm sample of every adaptive proportion pattern is worked out by a direct
 count of the pattern in the testbench. A case also fails if its expected
 sample lies outside the range that the case is meant to hit.
@@ -128,16 +141,16 @@ The following table lists the cases.
 Case                  Stimulus                                         Expected alarm
 ===================== ================================================ ====================
 healthy_model         10^6 model bits                                  none
-stuck_zero, stuck_one constant stream                                  at sample 135
-model_then_stuck_zero 5000 model bits, then a constant stream          within 135 samples
+stuck_zero, stuck_one constant stream                                  at sample 321
+model_then_stuck_zero 5000 model bits, then a constant stream          within 321 samples
 model_then_stuck_one
-apt_biased_one        54 evenly spread zeros in every window           in the first window
+apt_biased_one        14 evenly spread zeros in every window           in the first window
 apt_biased_zero       the same with the values exchanged               in the first window
-apt_at_cutoff         exactly 915 matches a window                     in the first window
-apt_below_cutoff      exactly 914 matches in each of 4 windows         none
+apt_at_cutoff         exactly 995 matches a window                     in the first window
+apt_below_cutoff      exactly 994 matches in each of 4 windows         none
 apt_first_minority    biased window that opens with the rarer value    in the second window
 alarm_sticky          alarm, then 2048 alternating samples             stays asserted
-reset_clears          alarm, mid-cycle reset, two runs of 134 across   cleared at once, then
+reset_clears          alarm, mid-cycle reset, two runs of 320 across   cleared at once, then
                       a reset                                          none
 ===================== ================================================ ====================
 
@@ -156,13 +169,9 @@ health.failures        0      0 of 12
 health.unknown_outputs 0      0
 ====================== ====== =======
 
-The healthy stream holds 536,670 ones in 10^6 samples, and its longest run is
-133 samples. An IID stream with the same share of ones would have a longest
-run near 21, so the model's bits are strongly correlated and the healthy case
-passes by two samples only. H = 0.30 is therefore not supported by the model
-at tt, whatever its single-sample min-entropy. The design value must come from
-an estimate that accounts for correlation, and the repetition cutoff will rise
-with it. The benches took 28 to 34 s of CPU time.
+The healthy stream holds 538,662 ones in 10^6 samples, and its longest run is
+120 samples, against the repetition cutoff of 321. The benches took 28 to 39 s
+of CPU time.
 
 The planted fault ``tests/faults/apt_count_not_restarted.patch`` keeps the
 adaptive proportion count running from one window into the next. The bench
@@ -181,23 +190,24 @@ edge, and alarm is given 20 ns to the host. Timing is repaired after the clock
 tree is built, and a hook at the final report prints the worst slack of each
 corner on its own.
 
-The following table gives the results of ``python3 benches/health_flow.py``
-(``make health-flow``), run on one thread.
+The following table gives the results of ``signoff sim signoff/texalo.toml
+health_flow --corner tt``, which runs ``python3 benches/health_flow.py`` on one
+thread.
 
 ============================ ========= ===========
 Figure                       Limit     Result
 ============================ ========= ===========
 route violations             0         0
-setup slack, slow            0 or more 43.44 ns
-setup slack, fast            0 or more 44.12 ns
-hold slack, slow             0 or more 0.401 ns
-hold slack, fast             0 or more 0.135 ns
-standard cells                         167
-die area                               15,340 um2
-CPU time                               85 to 89 s
+setup slack, slow            0 or more 43.03 ns
+setup slack, fast            0 or more 43.94 ns
+hold slack, slow             0 or more 0.394 ns
+hold slack, fast             0 or more 0.133 ns
+standard cells                         164
+die area                               15,592 um2
+CPU time                               92 s
 ============================ ========= ===========
 
 Route violations count the detailed router's DRC errors and the nets with
-antenna violations. The die is set by the power ring's margin around a core of
-7,680 um2, and 33 of the cells are flip-flops. The flow's LVS target fails as
+antenna violations. The die is set by the power ring's margin around the
+core. The flow's LVS target fails as
 installed and is not run.

@@ -27,9 +27,9 @@ set pitch   0.6
 set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
 
 # Height up to which each block's risers run: the top-level tracks of the
-# switches and map cells lie below 10.6 um, the comparator's below 3.8 um.
-set reach(tg)  10.6
-set reach(mc)  10.6
+# switches and map cells lie below 11.8 um, the comparator's below 3.8 um.
+set reach(tg)  11.8
+set reach(mc)  11.8
 set reach(cmp) 3.8
 
 # ------------------------------------------------------------------------------
@@ -604,8 +604,9 @@ proc draw_top {tgate map comparator} {
     hold_cap c3 $x_s3 -1 $tg_risers
 
     # band
-    # each hold track has a static net or a gap on either side
-    set band {ph1 ph1b ph2 ph2b out1 vdd out2 vss hold2 vb vref - hold1}
+    # Each hold track has a static net or a gap on either side. out2 runs
+    # across map I and S1, so it gets gaps too, to keep its load down.
+    set band {ph1 ph1b ph2 ph2b out1 vdd - out2 - vss hold2 vb vref - hold1}
     foreach {x side vin vout vb vdd} [list $x_map2 1 hold2 out2 vb vdd $x_map1 1 hold1 out1 vb vdd \
             $x_dum -1 vref_held "" vss vss] {
         if {$vin eq "vref_held"} { set vin_net hold1 } else { set vin_net $vin }

@@ -435,3 +435,58 @@ the three old input couplings instead gave 485.8 mV. So the loop sits at the
 edge of a periodic window at ff_hot, and a 7 % change of the hold node's
 capacitance moves it across. The core_spread row stays open in the pending
 file.
+
+12. Loop on the extracted core
+==============================
+
+Once the loop bench ran the extracted chaos_core, the loop at tt settled into
+a two-point orbit with every bit a one. The following table gives the loop
+bench at tt (``signoff sim signoff/texalo.toml loop --corner tt``) on the
+schematic with estimated wire loads (clean-clone CI run on 277cddd) and on
+the extracted core in three states of the layout.
+
+================================== ======== ====== ======== ========== ========
+Netlist at tt                      Exponent Ones   Spread   Residual   Residual
+                                   (nat/    of 300 (mV)     rms (mV)   max (mV)
+                                   cycle)
+================================== ======== ====== ======== ========== ========
+schematic, estimated loads         0.543    68     425      26.1       83.6
+extracted, first layout            0.060    150    183      61.3       119.2
+extracted, balanced comparator     -0.133   300    183      57.5       111.7
+extracted, gaps beside out2        -0.026   300    189      52.7       109.8
+================================== ======== ====== ======== ========== ========
+
+Map I follows its DC map within 5 mV in the orbit, but map II misses it by up
+to 112 mV. In each cycle where map II must pull hold1 down by about 0.4 V,
+hold1 is still falling at 2 mV/ns when ph2 ends. The extracted wiring nearly
+doubles what each map output drives during its phase: hold1 carries 17.9 fF
+of wiring and hold2 21.8 fF (of which 9 and 10 fF to vss, and 5 fF from hold2
+to vb), out1 13.3 fF and out2 21.1 fF, against 3 and 2 fF in the estimate.
+Together with the 25 fF capacitor and the cell's input capacitance this is
+about 74 fF, against about 40 fF on the schematic. The falling branch is
+pulled down by M1 through R1 at 1 to 2 uA net of M2, so a 0.4 V step does not
+settle in one 45 ns phase.
+
+Four other checks on the first layout were run with ngspice on copies of the
+extracted netlist, with the loop bench's own figures, and none brings the
+chaos back: every coupling capacitor of out1 and out2 removed (exponent 0.42,
+spread 201 mV), those of the three hold nodes removed (0.36, 201 mV), both
+removed (-0.33, 205 mV), and the drawn map cells replaced by their schematic
+(0.060, 183 mV, the same as the extracted cells). On the final layout, the
+hold and output couplings removed give -0.38 nat/cycle and 208 mV with a
+residual of only 14.8 mV rms, and the schematic comparator in place of the
+drawn one gives -0.020 and 189 mV. With the balanced comparator, the other
+select codes 2, 4, 5 and 6 at tt all give two-point orbits of 174 to 192 mV
+with every bit a one. So no single part of the drawing is the cause. A loop
+that follows its DC map within 15 mV rms still finds a stable orbit at tt,
+which is the narrow chaotic window of section 10 in another form. At ff_hot
+the extracted loop stays chaotic (0.220 nat/cycle, 489 mV, 86 ones, 0 bad
+bits).
+
+Fix, partly: the band now leaves an empty track on either side of out2, which
+runs across map I and S1 to S2, and its wiring fell from 32.0 to 21.1 fF. The
+core bench's spread at ff_hot rose to 492 mV (``signoff run
+signoff/core.toml``), but the loop at tt still settles. A core whose hold and
+output wiring stays near the estimate, or a map cell with more pull-down
+current at the same DC map, is needed. The loop rows on the extracted core
+stay open in the pending file.

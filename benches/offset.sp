@@ -46,20 +46,21 @@ cbit    bit 0 5f
 * ------------------------------------------------------------------------------
 * Bisection of the threshold
 * ------------------------------------------------------------------------------
-* The last steps leave the latch within microvolts of balance, where it
-* regenerates with a time constant near 90 ps. The 50 ps step limit keeps the
-* trapezoidal steps below that, because steps of 0.1 ns let a latch settle on
-* the wrong side and then stop with "timestep too small".
+* Twelve steps resolve 0.15 mV over the 0.6 V span. The last steps leave the
+* latch within a fraction of a millivolt of balance, where it regenerates with
+* a time constant near 90 ps. The 50 ps step limit keeps the trapezoidal steps
+* below that, because steps of 0.1 ns let a latch settle on the wrong side and
+* then stop with "timestep too small".
 .control
 let low = -0.3
 let high = 0.3
 let step = 0
-while step < 16
+while step < 12
   let middle = (low + high) / 2
   alterparam difference = $&middle
   reset
-  tran 0.05n 25n 0 50p uic
-  meas tran decision find v(bit) at=24n
+  tran 0.05n 16n 0 50p uic
+  meas tran decision find v(bit) at=15n
   meas tran before find v(xcore.hold1) at=9.9n
   meas tran reference find v(xcore.vref_held) at=9.9n
   let seen = before - reference

@@ -19,7 +19,7 @@ Texalo period testbench
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 15.1u 0 0.5n uic
+tran 0.1n 15.1u 0 1n uic
 wrdata period.dat v(xdut.xcore.hold1) v(xdut.xcore.hold2) v(bit)
 .endc
 .end

@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import importlib.util
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import benchrun
+from benchrun import fake_ngspice
 
 from texalo.records import DataError
 
@@ -46,18 +46,8 @@ def test_echoed_figure_refuses_missing_doubled_and_garbled(tmp_path, text, messa
 
 
 def run(tmp_path, bench, body):
-    simulator = tmp_path / "bin"
-    simulator.mkdir()
-    (simulator / "ngspice").write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
-    (simulator / "ngspice").chmod(0o755)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (tmp_path / "cells.spice").write_text(CORE)
-    env = dict(os.environ, PATH=f"{simulator}{os.pathsep}{os.environ['PATH']}",
-               SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.2")
-    return subprocess.run([sys.executable, str(BENCH), bench], env=env, capture_output=True,
-                          text=True), folder
+    return benchrun.run_bench(BENCH, tmp_path, fake_ngspice(tmp_path / "bin", body),
+                              {"SIGNOFF_VDD": "1.2"}, arguments=[bench], netlist=CORE)
 
 
 def test_offset_deck_reaches_the_extracted_capacitors(tmp_path):

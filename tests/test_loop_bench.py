@@ -9,39 +9,16 @@ from pathlib import Path
 
 import pytest
 
+import benchrun
+from benchrun import STOPPED, fake_ngspice
+
 BENCH = Path(__file__).resolve().parent.parent / "benches/loop.py"
 
-STOPPED = ('doAnalyses: TRAN:  Timestep too small; time = 6.62e-06, timestep = 1.25e-21: '
-           'trouble with node "clk"')
+ENVIRONMENT = {"SIGNOFF_VDD": "1.2"}
 
 
-def fake_ngspice(folder, body):
-    """An ngspice on PATH that runs body, a python script, on the deck name."""
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
-    path.chmod(0o755)
-    return folder
-
-
-CORE = """.subckt chaos_core ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss
-xc1 hold1 vss cap_cmim w=4.08u l=4.08u
-xc2 hold2 vss cap_cmim w=4.08u l=4.08u
-xc3 vref_held vss cap_cmim w=4.08u l=4.08u
-.ends chaos_core
-"""
-
-
-def run_bench(tmp_path, simulator, **extra):
-    run = tmp_path / "run"
-    run.mkdir()
-    (tmp_path / "cells.spice").write_text(CORE)
-    env = dict(os.environ, PATH=f"{simulator}{os.pathsep}{os.environ['PATH']}",
-               SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.2")
-    env.update(extra)
-    return subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True,
-                          text=True), run
+def run_bench(tmp_path, simulator):
+    return benchrun.run_bench(BENCH, tmp_path, simulator, ENVIRONMENT)
 
 
 def test_stopped_map_fails_before_the_transient(tmp_path):

@@ -2,47 +2,20 @@
 # test_model_bench.py  Model command bench exits on failed runs
 # ==============================================================================
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import benchrun
+from benchrun import STOPPED, fake_ngspice
+
 BENCH = Path(__file__).resolve().parent.parent / "benches/model.py"
 
-STOPPED = ('doAnalyses: TRAN:  Timestep too small; time = 6.62e-06, timestep = 1.25e-21: '
-           'trouble with node "clk"')
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
 
 
-def fake_ngspice(folder, body):
-    """An ngspice on PATH that runs body, a python script, on the deck name."""
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
-    path.chmod(0o755)
-    return folder
-
-
-CORE = """.subckt chaos_core ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss
-xc1 hold1 vss cap_cmim w=4.08u l=4.08u
-xc2 hold2 vss cap_cmim w=4.08u l=4.08u
-xc3 vref_held vss cap_cmim w=4.08u l=4.08u
-.ends chaos_core
-"""
-
-
 def run_bench(tmp_path, simulator, drop=None):
-    run = tmp_path / "run"
-    run.mkdir()
-    (tmp_path / "cells.spice").write_text(CORE)
-    env = dict(os.environ, PATH=f"{simulator}{os.pathsep}{os.environ['PATH']}",
-               SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), **ENVIRONMENT)
-    env.pop(drop, None)
-    return subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True,
-                          text=True), run
+    return benchrun.run_bench(BENCH, tmp_path, simulator, ENVIRONMENT, drop=drop)
 
 
 def test_stopped_map_fails_before_any_other_run(tmp_path):

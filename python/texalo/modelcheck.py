@@ -22,9 +22,7 @@ PERIOD_MATCH = 1e-4         # V
 
 
 def check(root, corner_name, work):
-    corner = next((c for c in modeltables.corners(root) if c["name"] == corner_name), None)
-    if corner is None:
-        raise DataError(f"no corner '{corner_name}' in the limits")
+    corner = modeltables.corner_named(root, corner_name)
     vdd = corner["vdd"]
     tables = work / "tables"
     table = modeltables.write_corner(root, corner, work / "sweep", tables,

@@ -16,6 +16,13 @@ def corners(root, limits="signoff/texalo.limits.toml"):
     return tomllib.loads((Path(root) / limits).read_text())["corner"]
 
 
+def corner_named(root, name):
+    corner = next((c for c in corners(root) if c["name"] == name), None)
+    if corner is None:
+        raise DataError(f"no corner '{name}' in the limits")
+    return corner
+
+
 def corner_tables(root, corner, folder):
     """DC tables of every code at a corner, from the map gate's sweep deck."""
     return [table for table, _ in mapgate.sweep(Path(root).resolve(), corner, Path(folder))]
@@ -39,9 +46,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corner = next((c for c in corners(args.root) if c["name"] == args.corner), None)
-        if corner is None:
-            raise DataError(f"no corner '{args.corner}' in the limits")
+        corner = corner_named(args.root, args.corner)
         write_corner(args.root, corner, args.work / args.corner, args.out,
                      "make model-cases (python3 -m texalo.modeltables)")
     except DataError as error:

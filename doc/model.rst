@@ -180,6 +180,24 @@ there. The design check fails at every corner. The -5 mV shift lowers the
 model exponent to 0.287 at tt, and at ff_hot one shift ends in a periodic
 orbit.
 
+In the models configuration the transistor loop now runs on the extracted
+chaos_core. The following table gives the figures that change, from the
+clean-clone CI run (``bash .ci/run``). The model's own figures are the same as
+above, because the DC tables come from the schematic map cell.
+
+=========================== ======== ======== ========
+Figure                      tt       ss_cold  ff_hot
+=========================== ======== ======== ========
+lyapunov_transistor         -0.026   -0.052   0.220
+lyapunov_transistor_sem     0.009    0.000    0.058
+lyapunov_error              0.709    0.010    0.635
+=========================== ======== ======== ========
+
+On the extracted core the loop settles into a two-point orbit at tt and
+follows its map less closely at ff_hot (failure notes, section 12), so the
+agreement row misses by more there. The model is not changed to follow the
+transistors, because its tables must be the DC sweep.
+
 The min-entropy of the model at tt rests on its merged orbit. The transistor
 loop's 22% ones at tt would give a most-common-value min-entropy of about
 0.36 bit/bit over a long record.

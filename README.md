@@ -27,60 +27,67 @@ The following table lists the blocks.
 | comparator | xschem/comparator.sch | inp inn clk out vdd vss |
 | nonoverlap | xschem/nonoverlap.sch | clk ph1 ph1b ph2 ph2b strobe vdd vss |
 | vb_ladder | xschem/vb_ladder.sch | sel0 sel1 sel2 vb vdd vss |
-| chaos_core | spice/chaos_core.spice | ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss |
+| chaos_core | spice/chaos_core.spice, layout/chaos_core.tcl | ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss |
 | texalo | spice/texalo.spice | clk sel0 sel1 sel2 vref bit vdd vss |
+| health_test | rtl/health_test.sv | clk rst_n raw_bit alarm |
+| texalo_model | model/texalo_model.sv | clk rst_n sel raw_bit |
 
 The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it from `benches/select_code.spice` alone.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run (`bash .ci/run`, HOME empty, on commit 277cddd) of `signoff run signoff/texalo.toml` on the schematic netlists with estimated wire loads, and of `signoff run signoff/core.toml` on the extracted core. Rows not met are listed in `signoff/pending` with their reasons.
+The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4). Its figures come from the clean-clone CI run (`bash .ci/run`, HOME empty, on commit ad06a4d). In that run chaos_core is the netlist that Magic extracts from the drawn core, and the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt, bad bits of 300 | 0 | 0 | | | met |
-| function, bad bits of 300 | 0 | 0 | 300 | 0 | open |
-| lyapunov (nat/cycle) | 0.05 or more | 0.543 | -0.057 | 0.656 | open |
-| spread of out_1 (mV) | 400 or more | 425 | 17 | 521 | open |
-| aperiodic, share of 10 samples at tt | 0.9 or more | 0.9 | | | met |
-| startup_zero (mV) | 100 or more | 410 | 31 | 515 | open |
-| startup_supply (mV) | 100 or more | 182 | 33 | 108 | open |
-| bias_startup, ladder current (uA) | 1.0 or more | 1.70 | 1.13 | 2.27 | met |
-| offset sigma, 30 samples (mV) | 15 or less | 5.5 | 5.2 | 6.1 | met |
-| power (uW) | 30 or less | 10.0 | | | met |
-| core_spread, extracted core (mV) | 400 or more | 389 | 236 | 456 | open |
-| model_lyapunov, min_entropy, health rows | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt, bad bits of 300 | 0 | 300 | | | extracted | open |
+| function, bad bits of 300 | 0 | 300 | 300 | 0 | extracted | open |
+| lyapunov (nat/cycle) | 0.05 or more | -0.026 | -0.052 | 0.220 | extracted | open |
+| spread of out_1 (mV) | 400 or more | 189 | 0.1 | 489 | extracted | open |
+| aperiodic, share of 10 samples | 0.9 or more | 0 of 10 | | | extracted | open |
+| startup_zero (mV) | 100 or more | 334 | 5 | 443 | extracted | open |
+| startup_supply (mV) | 100 or more | 190 | 0.3 | 398 | extracted | open |
+| bias_startup, ladder current (uA) | 1.0 or more | 1.70 | 1.13 | 2.27 | schematic | met |
+| offset sigma, 30 samples (mV) | 15 or less | 8.4 | 7.6 | 9.3 | extracted | met |
+| power (uW) | 30 or less | 11.8 | | | extracted | met |
+| model_lyapunov (nat/cycle) | 0.1 or less | 0.709 | 0.010 | 0.635 | model, extracted | open |
+| min_entropy, stretch (bit/bit) | 0.9 or more | 0.895 | 0 | 0.469 | model | printed |
+| health_bench, failures | 0 | 0 | | | Icarus | met |
+| health_reset, unknown outputs | 0 | 0 | | | Icarus | met |
+| health_route, violations | 0 | 0 | | | stock flow | met |
+| health_setup, slack (ns) | 0 or more | 43.03 | | | stock flow | met |
+| health_hold, slack (ns) | 0 or more | 0.133 | | | stock flow | met |
+| core_spread, core alone (mV) | 400 or more | 350 | 122 | 492 | extracted | open |
 
-The loop bench of the same run gives 68 ones in 300 bits at tt and 88 at ff_hot, a block standard error of 0.034 nat/cycle on the exponent at tt, a residual against its DC map of 26.1 mV rms at tt (83.6 mV at worst, 66.3 mV in the worst 100 mV bin) and 18.6 mV rms at ff_hot, and 1.09 ns (tt), 1.66 ns (ss_cold) and 1.35 ns (ff_hot) from the slicer's decision to ph2 rising. At ss_cold the loop settles at one point, so it gives no ones.
+All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
 
-The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner tt` gave 280 s of CPU time (246 s at ss_cold, 314 s at ff_hot), and 318 s at ff_hot after the breakpoint source below was added. The machine ran other jobs at a load average of 5 to 8 during these runs. The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
+On the extracted core the loop settles into a two-point orbit at tt with every bit a one, and at ss_cold it settles at one point. At ff_hot it stays chaotic. On the schematic with estimated loads the same loop bench gave 0 bad bits, 0.543 nat/cycle and 425 mV at tt (clean-clone CI run on 277cddd). The cause and the checks that narrowed it down are in the failure notes, section 12. The loop bench of the CI run also gives a residual against the DC map of 52.7 mV rms at tt and 29.5 mV at ff_hot.
 
-The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.578 nat/cycle for the worst of 50 starts, 661 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 3 of 10 mismatch samples. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png`, made by `doc/plot_map.py` from the map gate's sweeps.
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner C` gave 432 s of CPU time at tt and 430 s at ff_hot on the extracted core, with one bench running at a time (load average 1.5 to 2, not fully quiet). The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
 
-The CI run took 12 min 42 s of wall time and 4766 s (79 min) of CPU time on 8 cores.
+The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.578 nat/cycle for the worst of 50 starts, 661 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 3 of 10 mismatch samples. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), and the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`).
+
+The CI run took 20 min 41 s of wall time and 6586 s (110 min) of CPU time on 8 cores.
 
 ## 3. Layout
 
-chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track. Map II, S1, map I and S2 are placed left of the comparator's input axis. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
+chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track and empty tracks beside out2. Map II, S1, map I and S2 are placed left of the comparator's input axis. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis with its two halves and their routing mirrored about it. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
 
 ![chaos_core layout](doc/chaos_core.png)
 
-The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay, and "vss" leaves it on the substrate. Both pass DRC. With "vss", LVS was run against a copy of the schematic with M3's body at vss, and matched.
+The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay.
 
-The figures below come from `signoff run signoff/core.toml` in the same CI run, on the extracted core.
+`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 129.2 x 63.1 um (8156 um2) and carries 271 fF of extracted wiring capacitance. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
 
-| Check or row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| DRC, kit's KLayout deck | no errors | 0 | | | met |
-| LVS | match | 63 devices and 10 ports | | | met |
-| core_spread (mV) | 400 or more | 389 | 236 | 456 | open |
-| planted fault core_inputs_crossed | caught | by LVS | | | met |
+## 4. Model and health test
 
-The core measures 129.2 x 58.9 um (7614 um2) and carries 338 fF of extracted wiring capacitance. A separate run with `-j 2` took 196 s of CPU time and 127 s of wall time, and the CI run ends SIGNOFF OPEN with core_spread on the pending list. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
+texalo_model (`model/texalo_model.sv`) iterates h2(n) = f_I(h1(n)) + e1(n) and h1(n+1) = f_II(h2(n)) + e2(n) on the same-corner DC table of map_cell at the default code, with seeded Gaussian noise of the sigma that `.noise` gives for a hold node. That sigma is an estimate, because ngspice has no periodic noise analysis. The model bench (`benches/model.py`) runs the DC sweep, the noise decks and its own 300-cycle transistor loop at each corner, and the model for 100k cycles with noise off and on. The model is described in "Texalo loop model".
 
-## 4. Use
+health_test (`rtl/health_test.sv`) runs the repetition count and adaptive proportion tests of NIST SP 800-90B, section 4.4, at 2^-40 each, with a design min-entropy of 0.125 bit per bit (cutoffs 321 and 995 in a window of 1024). Its benches run in Icarus Verilog, and `flow/run.sh` takes it through the PDK's stock OpenROAD flow at 10 MHz with the slow and fast corners and a 5% derate. It is described in "Texalo online health test".
 
-The project needs the `signoff` command, which is its sign-off. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, Magic, python3 with numpy, pytest and KLayout's Python module, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot scripts in `doc/` also need matplotlib.
+## 5. Use
+
+The project needs the `signoff` command, which is its sign-off. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME`, python3 with numpy, pytest and KLayout's Python module, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot scripts in `doc/` also need matplotlib.
 
 The main job runs the whole loop at typical and prints the exponent, the spread and the bits:
 
@@ -90,8 +97,8 @@ The tests build the netlists and the drawn core, run the unit tests and the map 
 
     make test
 
-`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints. The map gate's failure passes `make` only while its row map_gate_corners stands in that file.
+`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints. The map gate's failure passes `make` only while its row map_gate_corners stands in that file. Outside CI, `make crossings` runs the block benches at the crossings of the ranges, `make bifurcation` draws the model's plots, `make model-cases` writes the tt tables that the health bench reads, and `make health` and `make health-flow` run the health test's benches alone.
 
-## 5. Documents
+## 6. Documents
 
-The design failures met so far, with their causes and fixes, are in `doc/failure_notes.rst`. The design review findings and the run that covers each are in `doc/design_review.rst`. The block benches at the crossings of the ranges, with their criteria and results, are kept in "Texalo crossings of the ranges" (`make crossings`). LU.b and the wide-metal spacing rules are measured on a drawn cell by `make rules GDS=cell.gds TOP=cell`, which prints the violations and the worst figure of each rule and exits non-zero on any violation.
+The datasheet is "Texalo chaotic-map entropy source, SG13G2" (`doc/datasheet.rst`). The design failures met so far, with their causes and fixes, are in `doc/failure_notes.rst`. The design review findings and the run that covers each are in `doc/design_review.rst`. The block benches at the crossings of the ranges are kept in "Texalo crossings of the ranges" (`doc/crossings.rst`), the model in "Texalo loop model" (`doc/model.rst`), and the health test in "Texalo online health test" (`doc/health_test.rst`). LU.b and the wide-metal spacing rules are measured on a drawn cell by `make rules GDS=cell.gds TOP=cell`, which prints the violations and the worst figure of each rule and exits non-zero on any violation.

@@ -52,7 +52,7 @@ def main():
 
     # Map first, so that a map that fails costs no transient
     try:
-        values.update(placeholders(values["SIGNOFF_NETLIST"]))
+        values.update(placeholders(values["SIGNOFF_NETLIST"], latch=True))
         run_deck(ROOT / "benches/loop_map.sp", folder, values)
         run_deck(ROOT / "benches/loop.sp", folder, values)
         figures(folder, vdd)

@@ -131,11 +131,13 @@ The loop bench also prints its residual against the DC map, 52.7 mV rms at tt,
 1.4 mV at ss_cold and 29.5 mV at ff_hot, and the time from the slicer's
 decision to ph2 rising, 0.96, 1.31 and 0.54 ns. At ss_cold the loop settles at
 one point (hold1 at 0.94 V, hold2 at 0.50 V), so all 300 bits are ones and
-count as bad. At tt the
-extracted loop settles into a two-point orbit with hold1 above mid-supply
-(failure notes, section 12). On the schematic with estimated loads the same
-bench gave 0 bad bits at tt and ff_hot, 0.543 and 0.656 nat/cycle and 425 and
-521 mV (clean-clone CI run on 277cddd).
+count as bad. At tt the extracted loop settles into a two-point orbit with
+hold1 above mid-supply (failure notes, section 12). On the drawn core's LVS
+schematic, with no wire loads inside the core, the same bench gives 0 bad
+bits, 0.631 nat/cycle, 437 mV and a residual of 20.5 mV rms at tt (``signoff
+sim signoff/texalo.toml loop --corner tt --schematic``). With the core's
+estimated wire loads, an earlier loop bench gave 0 bad bits at tt and ff_hot,
+0.543 and 0.656 nat/cycle and 425 and 521 mV (clean-clone CI run on 277cddd).
 
 The hold noise is the rms over five inputs of the noise that ``.noise`` gives
 at hold2 with map I driving it through S1, integrated from 100 Hz to 1 THz.
@@ -278,15 +280,15 @@ function_tt, function           300 bad bits at tt on the extracted core (two-po
                                 the schematic
 lyapunov, spread                0.220 nat/cycle and 489 mV at ff_hot; missed at tt on the
                                 extracted core and at ss_cold
-aperiodic                       0 of 10 of 10 mismatch samples at tt on the extracted core
+aperiodic                       0 of 10 mismatch samples aperiodic at tt on the extracted core
 startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (5 and 0.3 mV)
 model_lyapunov                  met at ss_cold (0.010), missed at tt (0.709) and ff_hot
                                 (0.635), where the transistor loop misses its DC map
 core_spread                     met at ff_hot (492 mV), missed at tt and ss_cold
 map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
 loop residual                   52.7 mV rms at tt against a budget of 10 mV
-loop bench CPU time             432 s at tt and 430 s at ff_hot, one bench at a time
-                                (load average 1.5 to 2), against 5 minutes
+loop bench CPU time             323 s at tt and 333 s at ff_hot on a quiet machine, against
+                                5 minutes (``signoff sim`` under ``/usr/bin/time``)
 timestep stops                  none in the run, because the benches force time points
                                 across the slicer reset; the cause is not found
 model design check              the model with tables shifted by 5 mV gives 0.287 nat/cycle

@@ -266,6 +266,45 @@ open. A 2 ns step limit stopped at ff_hot (section 8). Allowing 20 Newton
 iterations a step in place of 10 did not help: the first 6 us at ff_hot took
 57.4 s against 55.9 s.
 
+On the extracted core the same bench took 321.6 s of user time at tt
+(``/usr/bin/time`` around ``signoff sim signoff/texalo.toml loop --corner
+tt``, nothing else running, load average below 0.4 at the start). Its
+transient has 102 913 accepted and 13 298 rejected time points, about 320 a
+cycle. In the run with a 2 ns step limit below (277 points a cycle), about 60
+points a cycle fall in the 5 ns after the clock's rising edge and about 170
+between 50 and 57.5 ns, across the ph2 rise and the slicer reset, where the
+breakpoint source of section 8 sets a time point every 0.2 ns. The flat hold
+phases take only one or two points per 2.5 ns.
+
+Four cheaper settings were tried on copies of that bench deck, run in
+ngspice with two or three runs at a time. The following table lists them.
+
+=================================================== ========= ========== ========= ========
+Transient settings at tt, extracted core            ngspice   Accepted   Exponent  Spread
+                                                    user (s)  points     (nat/     (mV)
+                                                                         cycle)
+=================================================== ========= ========== ========= ========
+1 ns step limit, breakpoints every 0.2 ns (bench)   316.8     102 913    -0.026    189.4
+2 ns step limit, breakpoints every 0.2 ns           292.4     88 798     -0.005    189.5
+1 ns step limit, breakpoints every 0.3 ns           308.9     94 484     -0.010    189.5
+1 ns step limit, breakpoints every 0.4 ns           305.2     90 154     -0.020    189.4
+2 ns step limit, breakpoints every 0.4 ns           283.8     76 055     -0.005    189.5
+=================================================== ========= ========== ========= ========
+
+The first row is the analysis time from the bench's own ngspice log. Every
+run gives the same two-point orbit, with every bit a one and a residual of
+52.6 to 52.7 mV rms.
+
+The breakpoints are not the main cost. With a spacing of 0.4 ns the window
+still takes about 116 points a cycle, because the circuit's own edges lie in
+it. The last setting brings the bench near 288 s with the Python and the DC
+map, only 4 % under the budget, against the 15 % that machine load moves CPU
+time. It also doubles the longest step across the reset (0.21 ns against
+0.11 ns), and a 2 ns step limit stopped the loop at ff_hot before the
+breakpoint source was added (section 8). Stops fail the whole CI run, so the
+bench keeps its settings, and the 5 minute budget stays open in the pending
+file.
+
 10. One select code at every corner
 ===================================
 
@@ -486,7 +525,48 @@ bits).
 Fix, partly: the band now leaves an empty track on either side of out2, which
 runs across map I and S1 to S2, and its wiring fell from 32.0 to 21.1 fF. The
 core bench's spread at ff_hot rose to 492 mV (``signoff run
-signoff/core.toml``), but the loop at tt still settles. A core whose hold and
-output wiring stays near the estimate, or a map cell with more pull-down
-current at the same DC map, is needed. The loop rows on the extracted core
-stay open in the pending file.
+signoff/core.toml``), but the loop at tt still settles.
+
+Two further attempts were run at tt, and the schematic loop was rerun for
+comparison. The following table gives the loop bench's figures. The schematic
+run is ``signoff sim signoff/texalo.toml loop --corner tt --schematic``, which
+takes the drawn core's LVS schematic, so the core carries no wire loads and
+only the clock lines keep their estimates. The
+wiring run is the extracted bench deck rerun in ngspice with every capacitor
+of the netlist that touches hold1, hold2, out1 or out2 (to vss and to other
+nets, 52 in all) scaled to one fifth, which brings those nodes' wiring close
+to the schematic estimate.
+
+================================== ======== ====== ======== ========== ========
+Netlist at tt                      Exponent Ones   Spread   Residual   Residual
+                                   (nat/    of 300 (mV)     rms (mV)   max (mV)
+                                   cycle)
+================================== ======== ====== ======== ========== ========
+schematic, no core wiring          0.631    51     437      20.5       76.7
+extracted, final layout            -0.026   300    189      52.7       109.8
+extracted, hold and output wiring  -0.119   300    199      21.7       56.8
+at one fifth
+================================== ======== ====== ======== ========== ========
+
+With its wiring cut to one fifth, the extracted loop follows its DC map as
+closely as the schematic does, and it still settles into the two-point orbit.
+So the slow falling branch is not the whole cause. The loop at tt lies near
+the edge of a periodic window, and a departure from the DC map of about
+20 mV rms, whose pattern differs between the schematic and the extracted
+core, decides on which side of that edge it falls (section 10).
+
+The other attempt gave the cell more pull-down current at the same DC map:
+M1 at 3.6/0.15, R1 at 1.0/31.5 and M2 at 0.52/4.4, each twice as wide, with
+M3 and M4 kept. A DC sweep at tt and code 3 (a scratch deck on the loop
+bench's header) shows that the map loses its rising branch. Between 0.65 and
+1.0 V of input the output stays at 0.32 to 0.38 V, where the first cut rises
+from 0.41 to 0.60 V. At full input M1 draws 6.7 uA (5.0 uA in the first
+cut), more than M2 and the limiter (3.19 uA) can supply through the
+follower, so M1 pulls the output down into triode. Keeping the rising branch
+would need M4 twice as wide as well, which would double the limiter peak to
+about 6.3 uA (not simulated), against the specification's crossbar current
+near 3 uA and the gate's 3.6 uA at tt.
+
+Fix: none found. The loop rows on the extracted core stay open in the pending
+file, with the three layout states and the two attempts above as their
+recorded attempts.

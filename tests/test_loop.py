@@ -17,8 +17,8 @@ PERIOD  = 100e-9
 JUNK    = -1.0      # value of a column outside its read window
 STROBE  = "v(xdut.strobe)"
 PH2     = "v(xdut.ph2)"
-LATCH_X = "v(xdut.xcore.xslicer_xn)"
-LATCH_Y = "v(xdut.xcore.xslicer_yn)"
+LATCH_X = "latch_x"
+LATCH_Y = "latch_y"
 
 
 def cycle_start(cycle):

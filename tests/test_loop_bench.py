@@ -15,10 +15,12 @@ from benchrun import STOPPED, fake_ngspice
 BENCH = Path(__file__).resolve().parent.parent / "benches/loop.py"
 
 ENVIRONMENT = {"SIGNOFF_VDD": "1.2"}
+NETLIST     = benchrun.CORE.replace(
+    ".ends", "xslicer hold1 vref_held strobe bit vdd vss comparator\n.ends")
 
 
-def run_bench(tmp_path, simulator):
-    return benchrun.run_bench(BENCH, tmp_path, simulator, ENVIRONMENT)
+def run_bench(tmp_path, simulator, netlist=NETLIST):
+    return benchrun.run_bench(BENCH, tmp_path, simulator, ENVIRONMENT, netlist=netlist)
 
 
 def test_stopped_map_fails_before_the_transient(tmp_path):
@@ -41,6 +43,14 @@ def test_missing_records_fail(tmp_path):
     result, _ = run_bench(tmp_path, fake_ngspice(tmp_path / "bin", "print('done')"))
     assert result.returncode != 0
     assert "map.dat" in result.stderr
+
+
+def test_core_without_slicer_fails_before_any_run(tmp_path):
+    result, run = run_bench(tmp_path, fake_ngspice(tmp_path / "bin", "print('done')"),
+                            netlist=benchrun.CORE)
+    assert result.returncode != 0
+    assert "slicer latch nodes not found" in result.stderr
+    assert not (run / "loop_map.sp").exists()
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD"])

@@ -57,10 +57,42 @@ def hold_capacitors(text, subckt="chaos_core", nets=HELD_NETS):
     return {net: names[0] for net, names in found.items()}
 
 
-def placeholders(path, subckt="chaos_core"):
-    """Deck values CAP_HOLD1, CAP_HOLD2 and CAP_VREF_HELD read from a netlist file."""
+def latch_nodes(text, subckt="chaos_core"):
+    """Paths of the slicer's latch nodes xn and yn below subckt.
+
+    The schematic keeps the slicer as instance xslicer (xslicer.xn), while
+    Magic flattens the drawn core (xslicer_xn).
+    """
+    inside = False
+    instance = False
+    pins = set()
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1] == subckt
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if inside:
+            instance |= words[0] == "xslicer"
+            pins.update(words[1:])
+    flat = {"xslicer_xn", "xslicer_yn"} <= pins
+    if instance == flat:
+        raise DataError(f"{subckt}: slicer both as an instance and flattened" if flat
+                        else f"{subckt}: slicer latch nodes not found")
+    separator = "." if instance else "_"
+    return {"LATCH_X": f"xslicer{separator}xn", "LATCH_Y": f"xslicer{separator}yn"}
+
+
+def placeholders(path, subckt="chaos_core", latch=False):
+    """Deck values CAP_HOLD1, CAP_HOLD2 and CAP_VREF_HELD read from a netlist
+    file, with LATCH_X and LATCH_Y when latch is set."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise DataError(f"{path}: cannot read ({error})") from None
-    return {"CAP_" + net.upper(): name for net, name in hold_capacitors(text, subckt).items()}
+    values = {"CAP_" + net.upper(): name for net, name in hold_capacitors(text, subckt).items()}
+    if latch:
+        values.update(latch_nodes(text, subckt))
+    return values

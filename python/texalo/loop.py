@@ -15,9 +15,11 @@ HOLD1_OFFSET = 45e-9       # hold1 read while map I drives, before the strobe ki
 HOLD2_OFFSET = 95e-9       # hold2 read while held, after ph1 opened
 BIT_OFFSET   = 98e-9       # bit read just before the next rising edge
 
-HOLD1 = "v(xdut.xcore.hold1)"
-HOLD2 = "v(xdut.xcore.hold2)"
-BIT   = "v(bit)"
+HOLD1   = "v(xdut.xcore.hold1)"
+HOLD2   = "v(xdut.xcore.hold2)"
+BIT     = "v(bit)"
+LATCH_X = "latch_x"        # the slicer's xn and yn, named by the deck
+LATCH_Y = "latch_y"
 
 SLICE_MARGIN = 0.030       # bits closer to vref than this are not judged
 MINORITY     = 30          # fewer of either bit value fails every bit
@@ -71,8 +73,7 @@ def decision_margin(record, first, count, vdd):
     """
     strobe = crossings(record, "v(xdut.strobe)", vdd / 2, rising=True)
     ph2 = crossings(record, "v(xdut.ph2)", vdd / 2, rising=True)
-    split = np.abs(record.sample("v(xdut.xcore.xslicer_xn)", record.time)
-                   - record.sample("v(xdut.xcore.xslicer_yn)", record.time))
+    split = np.abs(record.sample(LATCH_X, record.time) - record.sample(LATCH_Y, record.time))
     margins = []
     for cycle in range(first, first + count):
         begin, end = cycle_start(cycle), cycle_start(cycle + 1)

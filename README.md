@@ -61,9 +61,9 @@ The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G
 
 All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
 
-On the extracted core the loop settles into a two-point orbit at tt with every bit a one, and at ss_cold it settles at one point. At ff_hot it stays chaotic. On the schematic with estimated loads the same loop bench gave 0 bad bits, 0.543 nat/cycle and 425 mV at tt (clean-clone CI run on 277cddd). The cause and the checks that narrowed it down are in the failure notes, section 12. The loop bench of the CI run also gives a residual against the DC map of 52.7 mV rms at tt and 29.5 mV at ff_hot.
+On the extracted core the loop settles into a two-point orbit at tt with every bit a one, and at ss_cold it settles at one point. At ff_hot it stays chaotic. On the schematic the same loop bench gives 0 bad bits, 0.631 nat/cycle and 437 mV at tt, with a residual of 20.5 mV rms (`signoff sim signoff/texalo.toml loop --corner tt --schematic`, which takes the drawn core's LVS schematic with no wire loads inside the core). The cause and the checks that narrowed it down are in the failure notes, section 12. The loop bench of the CI run also gives a residual against the DC map of 52.7 mV rms at tt and 29.5 mV at ff_hot.
 
-The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner C` gave 432 s of CPU time at tt and 430 s at ff_hot on the extracted core, with one bench running at a time (load average 1.5 to 2, not fully quiet). The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner C` gave 323 s of CPU time at tt and 333 s at ff_hot on the extracted core, on a quiet machine (nothing else running), against a budget of 5 minutes. Cheaper step settings were tried and not taken (failure notes, section 9). The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
 
 The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.578 nat/cycle for the worst of 50 starts, 661 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 3 of 10 mismatch samples. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), and the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`).
 

@@ -209,8 +209,11 @@ LU.b and wide-metal spacing    no violation none, worst N+ to tie 10.3 um
 
 The LU.b and wide-metal spacing figures come from the project's own rule
 script (``make rules``) on the core's GDS. The isolated p-well of each map
-cell's M3 forms a junction of about 23 to 28 fF from vout to vdd, which the
-extraction does not carry.
+cell's M3 forms a junction of 24 to 28 fF from vout to vdd (the kit's
+isolbox), which the extraction does not carry. Added by hand to the loop
+bench's decks, it makes every bit a one at tt on the schematic and turns the
+exponent negative at ff_hot on the extracted core (failure notes, section 13),
+so the loop figures in this datasheet are optimistic by that junction.
 
 7. Health test
 ==============
@@ -294,9 +297,12 @@ timestep stops                  none in the run, because the benches force time 
 model design check              the model with tables shifted by 5 mV gives 0.287 nat/cycle
                                 at tt and short periods at ss_cold and ff_hot
 min_entropy (stretch)           0.895 bit/bit at tt, below 0.9
+M3 p-well junction              24 to 28 fF on each map output, not in any simulated
+                                netlist; with it, every bit is a one at tt on the schematic
 =============================== ===========================================================
 
 The cause that the rows share is the map cell. Its chaotic windows are
 narrow, none exists at ss_cold, and the loop leaves them when the drawn
-core's wiring and the cell's input capacitance load the hold nodes (failure
-notes, sections 10 and 12). No row above has been declared out of reach.
+core's wiring, the cell's input capacitance and the junction of M3's
+isolated p-well load the hold and output nodes (failure notes, sections 10,
+12 and 13). No row above has been declared out of reach.

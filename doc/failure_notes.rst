@@ -570,3 +570,57 @@ near 3 uA and the gate's 3.6 uA at tt.
 Fix: none found. The loop rows on the extracted core stay open in the pending
 file, with the three layout states and the two attempts above as their
 recorded attempts.
+
+13. Junction of M3's isolated p-well
+=====================================
+
+M3's body is tied to its source, so each map cell draws M3 in an isolated
+p-well over nBuLay inside an NWell ring tied to vdd. The p-well is the map
+output, and its junction to the ring loads that output towards vdd. Magic's
+extraction does not carry this junction, and the schematic has no device for
+it. The kit's isolbox diode, sized to the ring's outer box (5.5 by 9.3 um),
+gives 24.1, 25.8 and 28.1 fF with the output at 0.3, 0.6 and 0.9 V (``.ac``
+at tt, scratch deck). That is as much again as the output's own wiring.
+
+To see what the junction costs, the loop bench's decks were rerun in ngspice
+with one isolbox instance from out1 to vdd and one from out2 to vdd added to
+chaos_core. The ff_hot deck is the tt deck with the ff_hot corner's model
+sections, temperature and supply. The following table gives the figures
+without and with the junction.
+
+=================================== ========== ======== ====== ======== ==========
+Netlist                             Junction   Exponent Ones   Spread   Residual
+                                               (nat/    of 300 (mV)     rms (mV)
+                                               cycle)
+=================================== ========== ======== ====== ======== ==========
+schematic, no core wiring, tt       without    0.631    51     437      20.5
+schematic, no core wiring, tt       with       0.280    300    199      27.3
+extracted, tt                       without    -0.026   300    189      52.7
+extracted, tt                       with       0.347    300    173      56.8
+extracted, ff_hot                   without    0.220    86     489      29.5
+extracted, ff_hot                   with       -0.446   91     464      40.5
+=================================== ========== ======== ====== ======== ==========
+
+The exponent is estimated from the DC map's slopes at the points that the
+loop visits, so an orbit that settles on steep parts of the map can still
+show a positive figure. The ones and the spread show the orbit. With the
+junction, the schematic loop at tt settles into the same kind of two-point
+orbit as the extracted core, with every bit a one, and the extracted loop at
+ff_hot keeps its spread and bits but loses its exponent. So the rows met so
+far at ff_hot on the extracted core, and at tt on the schematic, stand on a
+netlist without the junction.
+
+One attempt removed the isolated p-well: M3 with its body on the substrate,
+all sizes kept, judged by the map gate on an edited copy of the cell's
+netlist (``python3 -m texalo.mapgate`` with the scratch netlist in the build
+folder, restored afterwards). No code passes at tt, where code 3 gives
+-0.113 nat/cycle and 166 mV with the vertex output at 0.367 V, because the
+body effect adds to the follower drop. No code passes at ss_cold, codes 2, 4
+and 5 pass at ff_hot, and none of the ten mismatch samples at tt passes.
+Winning back about 0.1 V of drop in subthreshold would take M3 about ten
+times as wide, whose gate capacitance then loads the floating hold node
+(section 10 and the input capacitance that the gate prints).
+
+Fix: none found. The junction stays open in the pending file. A cell that
+keeps its follower drop without an isolated well, or a smaller well, is
+needed.

@@ -77,7 +77,7 @@ chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` write
 
 The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay.
 
-`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 129.2 x 63.1 um (8156 um2) and carries 271 fF of extracted wiring capacitance. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (about 23 to 28 fF from vout to vdd) is not extracted.
+`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 129.2 x 63.1 um (8156 um2) and carries 271 fF of extracted wiring capacitance. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (24 to 28 fF from vout to vdd, the kit's isolbox) is not extracted. Added by hand to the loop bench's decks, it makes every bit a one at tt on the schematic and turns the exponent negative at ff_hot on the extracted core (failure notes, section 13).
 
 ## 4. Model and health test
 

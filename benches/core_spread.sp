@@ -3,6 +3,11 @@ Drawn chaos_core alone, spread of out1
 * core_spread.sp  Core driven from the bench for 100 cycles
 * ==============================================================================
 
+* Rendered by benches/deck.py, which fills in the corner header and the core
+* with the junctions of M3's isolated p-wells
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
 * ------------------------------------------------------------------------------
 * Select code, supply and reference
 * ------------------------------------------------------------------------------
@@ -61,6 +66,6 @@ while n < 100
   let n = n + 1
 end
 let spread_mv = (high - low) * 1000
-print spread_mv
+echo spread_mv = $&spread_mv
 .endc
 .end

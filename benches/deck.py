@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# deck.py  Whole-circuit and slicer benches with set hold voltages
+# deck.py  Whole-circuit, core and slicer benches
 # ==============================================================================
 
 import os
@@ -11,11 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from texalo import loop                      # noqa: E402
-from texalo.holdcaps import placeholders     # noqa: E402
-from texalo.period import smallest_period    # noqa: E402
-from texalo.records import DataError, Record  # noqa: E402
-from texalo.spicerun import run_deck         # noqa: E402
+from texalo import loop                              # noqa: E402
+from texalo.holdcaps import placeholders             # noqa: E402
+from texalo.junctions import netlist_with_junctions  # noqa: E402
+from texalo.period import smallest_period            # noqa: E402
+from texalo.records import DataError, Record         # noqa: E402
+from texalo.spicerun import run_deck                 # noqa: E402
 
 PERIOD_MATCH = 0.001
 NUMBER       = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -65,8 +66,12 @@ def offset_figures(folder, vdd, log):
     echoed(log, ["offset_mv"])
 
 
+def core_figures(folder, vdd, log):
+    echoed(log, ["spread_mv"])
+
+
 FIGURES = {"startup": startup_figures, "period": period_figures,
-           "power": power_figures, "offset": offset_figures}
+           "power": power_figures, "offset": offset_figures, "core_spread": core_figures}
 
 
 def main():
@@ -84,6 +89,7 @@ def main():
 
     try:
         values.update(placeholders(netlist))
+        values["SIGNOFF_NETLIST"] = netlist_with_junctions(netlist, folder)
         log = run_deck(ROOT / f"benches/{bench}.sp", folder, values)
         FIGURES[bench](folder, vdd, log)
     except (DataError, OSError) as error:

@@ -621,6 +621,12 @@ Winning back about 0.1 V of drop in subthreshold would take M3 about ten
 times as wide, whose gate capacitance then loads the floating hold node
 (section 10 and the input capacitance that the gate prints).
 
-Fix: none found. The junction stays open in the pending file. A cell that
-keeps its follower drop without an isolated well, or a smaller well, is
+Fix, partly: every bench that simulates chaos_core now adds the junction
+itself. The loop, model, power, start-up, period, offset and core benches
+insert one isolbox per map output into the core's subcircuit, on the
+schematic and on the extracted netlist alike (``python/texalo/junctions.py``),
+and the model's hold noise deck carries it on both map outputs. The LVS
+netlist keeps no device for it, because Magic extracts none. The loop rows
+are judged with the junction from this change on. A cell that keeps its
+follower drop without an isolated well, or with a smaller one, is still
 needed.

@@ -13,6 +13,10 @@ CORE = """.subckt chaos_core ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss
 xc1 hold1 vss cap_cmim w=4.08u l=4.08u
 xc2 hold2 vss cap_cmim w=4.08u l=4.08u
 xc3 vref_held vss cap_cmim w=4.08u l=4.08u
+xmap1 hold1 out1 vb vdd vss map_cell
+xmap2 hold2 out2 vb vdd vss map_cell
+xdummy vref_held dummy_out vss vss vss map_cell
+xslicer hold1 vref_held strobe bit vdd vss comparator
 .ends chaos_core
 """
 

@@ -21,6 +21,9 @@ CORE = """.subckt chaos_core ph1 ph1b ph2 ph2b strobe vb vref bit vdd vss
 X36 hold1 vss cap_cmim l=4.08u w=4.08u
 X51 vref_held vss cap_cmim l=4.08u w=4.08u
 X63 hold2 vss cap_cmim l=4.08u w=4.08u
+X3 xmap2_source1 hold2 out2 vss sg13_lv_nmos w=1.8u l=0.15u
+X41 out1 hold1 xmap1_limited out1 sg13_lv_nmos w=4.2u l=0.14u
+Cw13 dummy_out vref_held 1.97683e-15
 .ends
 """
 
@@ -56,6 +59,23 @@ def test_offset_deck_reaches_the_extracted_capacitors(tmp_path):
     assert result.stdout == "offset_mv = -2.5\n"
     text = (folder / "offset.sp").read_text()
     assert "v(xcore.x36.1)" in text and "v(xcore.x51.1)" in text
+
+
+def test_decks_read_the_core_with_its_junctions(tmp_path):
+    result, folder = run(tmp_path, "core_spread", "print('spread_mv = 412.5')")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "spread_mv = 412.5\n"
+    netlist = folder / "cells_junctions.spice"
+    assert f".include {netlist}" in (folder / "core_spread.sp").read_text()
+    assert netlist.read_text().count("isolbox") == 3
+
+
+def test_core_without_map_outputs_fails_before_any_run(tmp_path):
+    bare = CORE.replace("out2", "node7")
+    result, folder = benchrun.run_bench(BENCH, tmp_path, fake_ngspice(tmp_path / "bin", "print('')"),
+                                        {"SIGNOFF_VDD": "1.2"}, arguments=["power"], netlist=bare)
+    assert result.returncode != 0 and "no net out2" in result.stderr
+    assert not (folder / "power.sp").exists()
 
 
 def test_stopped_deck_fails(tmp_path):

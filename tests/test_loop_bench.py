@@ -15,11 +15,9 @@ from benchrun import STOPPED, fake_ngspice
 BENCH = Path(__file__).resolve().parent.parent / "benches/loop.py"
 
 ENVIRONMENT = {"SIGNOFF_VDD": "1.2"}
-NETLIST     = benchrun.CORE.replace(
-    ".ends", "xslicer hold1 vref_held strobe bit vdd vss comparator\n.ends")
 
 
-def run_bench(tmp_path, simulator, netlist=NETLIST):
+def run_bench(tmp_path, simulator, netlist=benchrun.CORE):
     return benchrun.run_bench(BENCH, tmp_path, simulator, ENVIRONMENT, netlist=netlist)
 
 
@@ -47,7 +45,7 @@ def test_missing_records_fail(tmp_path):
 
 def test_core_without_slicer_fails_before_any_run(tmp_path):
     result, run = run_bench(tmp_path, fake_ngspice(tmp_path / "bin", "print('done')"),
-                            netlist=benchrun.CORE)
+                            netlist=benchrun.CORE.replace("xslicer hold1", "xcmp hold1"))
     assert result.returncode != 0
     assert "slicer latch nodes not found" in result.stderr
     assert not (run / "loop_map.sp").exists()

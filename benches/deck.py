@@ -57,6 +57,11 @@ def period_figures(folder, vdd, log):
     show("aperiodic", int(period == 0))
     show("period", period)
 
+    # An analog figure beside the counts shows the samples' mismatch at work
+    # when every sample settles into the same period
+    show("spread_mv", 1e3 * loop.spread(hold2[50:150]))
+    show("hold1_mean_mv", 1e3 * float(hold1[50:150].mean()))
+
 
 def power_figures(folder, vdd, log):
     echoed(log, ["power_uw"])

@@ -91,10 +91,10 @@ ff_hot   ff      1.32 V 85 C  bcs       bcs
 =============================
 
 Every figure below comes from the clean-clone CI run (``bash .ci/run`` on
-commit ad06a4d, ``signoff run`` on each configuration) unless its row names
+commit 31db629, ``signoff run`` on each configuration) unless its row names
 another run. The source column says what was simulated. "Extracted" means that
 chaos_core is the netlist Magic extracts from the drawn core (capacitance
-only), while the non-overlap generator, the ladder and the map cell of the DC
+only) with the junctions of M3's isolated p-wells added by the benches, while the non-overlap generator, the ladder and the map cell of the DC
 sweep stay schematics with their estimated wire loads. signoff labels such a
 row "schematic", because not every block of it has a layout. "Schematic" is
 the schematic with estimated wire loads, and "model" is the real-number model
@@ -107,37 +107,41 @@ figure in bold misses its limit.
 Characteristic                  Limit        tt         ss_cold    ff_hot    Source
 =============================== ============ ========== ========== ========= =========
 Bad bits of 300                 0            **300**    **300**    0         extracted
-Ones of 300                                  300        300        86        extracted
-Lyapunov exponent (nat/cycle)   0.05 or more **-0.026** **-0.052** 0.220     extracted
-Spread of out_1 (mV)            400 or more  **189**    **0.1**    489       extracted
+Ones of 300                                  300        300        80        extracted
+Lyapunov exponent (nat/cycle)   0.05 or more 0.347      **-0.052** **-0.285** extracted
+Spread of out_1 (mV)            400 or more  **173**    **0.03**   464       extracted
 Aperiodic share, 10 samples     0.9 or more  **0.0**                         extracted
-Start-up spread from 0 V (mV)   100 or more  334        **5**      443       extracted
-Start-up spread from vdd (mV)   100 or more  190        **0.3**    398       extracted
+Start-up spread from 0 V (mV)   100 or more  287        **2.2**    451       extracted
+Start-up spread from vdd (mV)   100 or more  173        **0.9**    380       extracted
 Ladder current at power-up (uA) 1.0 or more  1.70       1.13       2.27      schematic
-Slicer offset sigma (mV)        15 or less   8.4        7.6        9.3       extracted
+Slicer offset sigma (mV)        15 or less   8.8        8.0        9.5       extracted
 Supply power at 10 MS/s (uW)    30 or less   11.8                            extracted
-Model less transistor exponent  0.1 or less  **0.709**  0.010      **0.635** model
+Model less transistor exponent  0.1 or less  **0.336**  0.009      **1.140** model
 Model exponent, noise off                    0.683      -0.061     0.855     model
-Min-entropy (bit/bit)           0.9, stretch 0.895      0          0.469     model
-Hold noise estimate (mV rms)                 0.657      0.503      0.709     schematic
-Core spread, core alone (mV)    400 or more  **350**    **122**    492       extracted
+Min-entropy (bit/bit)           0.9, stretch 0.898      0          0.459     model
+Hold noise estimate (mV rms)                 0.612      0.461      0.640     schematic
+Core spread, core alone (mV)    400 or more  **304**    **100**    470       extracted
 =============================== ============ ========== ========== ========= =========
 
 The offset row holds 30 mismatch samples at each corner, and the aperiodic
-row 10 at tt. The model row compares the noiseless model with the
-transistor loop, both from the same DC slopes.
+row 10 at tt, each of which settles into a period of 2. The model row
+compares the noiseless model with the transistor loop, both from the same DC
+slopes. The exponent is the mean of ln|slope| of the DC map at the samples
+that the loop visits, so the two-point orbit at tt, which lies on steep parts
+of the map, meets the row although the loop is periodic. The bad bits, the
+spread and the aperiodic row show the orbit.
 
-The loop bench also prints its residual against the DC map, 52.7 mV rms at tt,
-1.4 mV at ss_cold and 29.5 mV at ff_hot, and the time from the slicer's
-decision to ph2 rising, 0.96, 1.31 and 0.54 ns. At ss_cold the loop settles at
-one point (hold1 at 0.94 V, hold2 at 0.50 V), so all 300 bits are ones and
-count as bad. At tt the extracted loop settles into a two-point orbit with
-hold1 above mid-supply (failure notes, section 12). On the drawn core's LVS
-schematic, with no wire loads inside the core, the same bench gives 0 bad
-bits, 0.631 nat/cycle, 437 mV and a residual of 20.5 mV rms at tt (``signoff
-sim signoff/texalo.toml loop --corner tt --schematic``). With the core's
-estimated wire loads, an earlier loop bench gave 0 bad bits at tt and ff_hot,
-0.543 and 0.656 nat/cycle and 425 and 521 mV (clean-clone CI run on 277cddd).
+The loop bench also prints its residual against the DC map, 56.8 mV rms at tt,
+2.5 mV at ss_cold and 38.8 mV at ff_hot, and the time from the slicer's
+decision to ph2 rising, 0.96, 1.31 and 0.68 ns. At ss_cold the loop settles at
+one point, so all 300 bits are ones and count as bad. At tt the extracted loop
+settles into a two-point orbit with hold1 above mid-supply (failure notes,
+section 12). Before the benches added the junctions of M3's isolated p-wells
+(failure notes, section 13), the extracted loop was chaotic at ff_hot (0.220
+nat/cycle, 489 mV, clean-clone CI run on ad06a4d), and the drawn core's LVS
+schematic, with no wire loads inside the core, gave 0 bad bits, 0.631
+nat/cycle, 437 mV and a residual of 20.5 mV rms at tt (``signoff sim
+signoff/texalo.toml loop --corner tt --schematic``).
 
 The hold noise is the rms over five inputs of the noise that ``.noise`` gives
 at hold2 with map I driving it through S1, integrated from 100 Hz to 1 THz.
@@ -210,10 +214,10 @@ LU.b and wide-metal spacing    no violation none, worst N+ to tie 10.3 um
 The LU.b and wide-metal spacing figures come from the project's own rule
 script (``make rules``) on the core's GDS. The isolated p-well of each map
 cell's M3 forms a junction of 24 to 28 fF from vout to vdd (the kit's
-isolbox), which the extraction does not carry. Added by hand to the loop
-bench's decks, it makes every bit a one at tt on the schematic and turns the
-exponent negative at ff_hot on the extracted core (failure notes, section 13),
-so the loop figures in this datasheet are optimistic by that junction.
+isolbox), which the extraction does not carry, so every bench that
+simulates chaos_core adds it to the core's netlist. It costs the loop its
+chaos at ff_hot on the extracted core and at tt on the schematic (failure
+notes, section 13).
 
 7. Health test
 ==============
@@ -227,7 +231,7 @@ gives its parameters, computed by ``python3 -m texalo.health_cutoffs``.
 Parameter               Value   How it is computed
 ======================= ======= ==================================================
 Design min-entropy H    0.125   below the model's most-common-value estimate at
-                                every working corner (0.895 at tt, 0.469 at
+                                every working corner (0.898 at tt, 0.459 at
                                 ff_hot), lowered for the correlated runs below
 Repetition cutoff       321     1 + ceil(40/H)
 Proportion window       1024    the standard's window for binary samples
@@ -279,26 +283,25 @@ reason, and each was measured in the run above.
 Row or item                     Best figure and reason
 =============================== ===========================================================
 function_tt, function           300 bad bits at tt on the extracted core (two-point orbit)
-                                and at ss_cold (no chaotic code); 0 at ff_hot; 0 at tt on
-                                the schematic
-lyapunov, spread                0.220 nat/cycle and 489 mV at ff_hot; missed at tt on the
-                                extracted core and at ss_cold
-aperiodic                       0 of 10 mismatch samples aperiodic at tt on the extracted core
-startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (5 and 0.3 mV)
-model_lyapunov                  met at ss_cold (0.010), missed at tt (0.709) and ff_hot
-                                (0.635), where the transistor loop misses its DC map
-core_spread                     met at ff_hot (492 mV), missed at tt and ss_cold
+                                and at ss_cold (no chaotic code); 0 at ff_hot
+lyapunov, spread                0.347 nat/cycle at tt on a two-point orbit of 173 mV;
+                                464 mV at ff_hot with -0.285 nat/cycle; both missed at
+                                ss_cold
+aperiodic                       0 of 10 mismatch samples aperiodic at tt on the extracted
+                                core, every sample of period 2
+startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (2.2 and 0.9 mV)
+model_lyapunov                  met at ss_cold (0.009), missed at tt (0.336) and ff_hot
+                                (1.140), where the transistor loop misses its DC map
+core_spread                     470 mV at ff_hot, 304 mV at tt, 100 mV at ss_cold
 map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
-loop residual                   52.7 mV rms at tt against a budget of 10 mV
-loop bench CPU time             323 s at tt and 333 s at ff_hot on a quiet machine, against
+loop residual                   56.8 mV rms at tt against a budget of 10 mV
+loop bench CPU time             327 s at tt and 325 s at ff_hot on a quiet machine, against
                                 5 minutes (``signoff sim`` under ``/usr/bin/time``)
 timestep stops                  none in the run, because the benches force time points
                                 across the slicer reset; the cause is not found
 model design check              the model with tables shifted by 5 mV gives 0.287 nat/cycle
                                 at tt and short periods at ss_cold and ff_hot
-min_entropy (stretch)           0.895 bit/bit at tt, below 0.9
-M3 p-well junction              24 to 28 fF on each map output, not in any simulated
-                                netlist; with it, every bit is a one at tt on the schematic
+min_entropy (stretch)           0.898 bit/bit at tt, below 0.9
 =============================== ===========================================================
 
 The cause that the rows share is the map cell. Its chaotic windows are

@@ -180,23 +180,29 @@ there. The design check fails at every corner. The -5 mV shift lowers the
 model exponent to 0.287 at tt, and at ff_hot one shift ends in a periodic
 orbit.
 
-In the models configuration the transistor loop now runs on the extracted
-chaos_core. The following table gives the figures that change, from the
-clean-clone CI run (``bash .ci/run``). The model's own figures are the same as
-above, because the DC tables come from the schematic map cell.
+In the models configuration the transistor loop runs on the extracted
+chaos_core, with the junctions of M3's isolated p-wells added by the bench.
+The following table gives the figures that change, from the clean-clone CI
+run (``bash .ci/run`` on commit 31db629). The model's exponents are the same
+as above, because the DC tables come from the schematic map cell. The hold
+noise deck carries the junctions as well, which lowers its sigma.
 
 =========================== ======== ======== ========
 Figure                      tt       ss_cold  ff_hot
 =========================== ======== ======== ========
-lyapunov_transistor         -0.026   -0.052   0.220
-lyapunov_transistor_sem     0.009    0.000    0.058
-lyapunov_error              0.709    0.010    0.635
+lyapunov_transistor         0.347    -0.052   -0.285
+lyapunov_transistor_sem     0.000    0.000    0.156
+lyapunov_error              0.336    0.009    1.140
+min_entropy                 0.898    0        0.459
+noise_sigma_mv              0.612    0.461    0.640
 =========================== ======== ======== ========
 
-On the extracted core the loop settles into a two-point orbit at tt and
-follows its map less closely at ff_hot (failure notes, section 12), so the
-agreement row misses by more there. The model is not changed to follow the
-transistors, because its tables must be the DC sweep.
+On the extracted core the loop settles into a two-point orbit at tt, whose
+DC slopes give 0.347 nat/cycle although the orbit is periodic, and at ff_hot
+it keeps its spread but visits the map where its slopes are gentle (failure
+notes, sections 12 and 13). So the agreement row misses by more there. The
+model is not changed to follow the transistors, because its tables must be
+the DC sweep.
 
 The min-entropy of the model at tt rests on its merged orbit. The transistor
 loop's 22% ones at tt would give a most-common-value min-entropy of about

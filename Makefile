@@ -36,8 +36,6 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<)
 	@test -s $@
 
-build/netlist/vb_ladder.spice: xschem/tgate.sch xschem/tgate.sym
-
 # ------------------------------------------------------------------------------
 # Drawn core: schematic for LVS and layout
 # ------------------------------------------------------------------------------

@@ -82,7 +82,10 @@ and ``make crossings`` on the sources of the commit that added this document
 thread each). The gate and non-overlap rows were made again after the strobe
 moved onto ph1_late and the gate took its conditions for every corner, by
 ``make crossings BLOCKS="gate nonoverlap"`` on the sources of the commit that
-changed this paragraph (382 s of CPU time, 240 s of wall time).
+changed this paragraph (382 s of CPU time, 240 s of wall time). The bias rows
+were made again after the ladder's select tree moved to single NMOS switches,
+by ``make crossings BLOCKS=bias`` on the sources of the commit that changed
+this sentence (7 s of CPU time), and gave the same ladder currents.
 
 ========== =========== ====== ===================================================
 Block      Case        Result Figures

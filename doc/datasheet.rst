@@ -295,8 +295,6 @@ model_lyapunov                  met at ss_cold (0.009), missed at tt (0.336) and
 core_spread                     470 mV at ff_hot, 304 mV at tt, 100 mV at ss_cold
 map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
 loop residual                   56.8 mV rms at tt against a budget of 10 mV
-loop bench CPU time             327 s at tt and 325 s at ff_hot on a quiet machine, against
-                                5 minutes (``signoff sim`` under ``/usr/bin/time``)
 timestep stops                  none in the run, because the benches force time points
                                 across the slicer reset; the cause is not found
 model design check              the model with tables shifted by 5 mV gives 0.287 nat/cycle

@@ -144,15 +144,19 @@ withdrawn.
        that never switch.
      - Threatens the CI time
      - The map is taken from a DC sweep before the transient, and the map
-       copy and its ladder leave the transient.
+       copy and its ladder leave the transient. The ladder's select tree uses
+       single NMOS switches in place of full switches with dummies, which
+       brings the bench to 242 to 270 s (failure notes, section 9).
      - Loop bench CPU time in the README.
    * - C5
      - The loop misses its DC map by 25 mV rms at tt, because hold1 floats
        while the map's input capacitance couples out_1 back onto it.
      - Degrades the exponent estimate
      - The gate prints the cell's input capacitance with its Miller term
-       (7 to 29 fF at tt against the 25 fF hold capacitor). The budget of
-       10 mV rms is not met. Open.
+       (7 to 29 fF at tt against the 25 fF hold capacitor). On the extracted
+       core most of the residual comes from the falling branch, which cannot
+       settle at its steepest point on about 100 fF (failure notes, section
+       14). The budget of 10 mV rms is not met. Open.
      - Loop bench residual at every corner.
    * - F1
      - With the changed cell, a map output cannot settle in one phase: M2

@@ -117,8 +117,8 @@ vb_ladder first netlisted with an empty tgate subcircuit, because xschem
 resolves the project's own symbols only from inside the xschem folder and the
 tgate schematic was missing at the time. The select tree then floated and vb
 rose to 0.89 V, which put both map cells into the two-point trap. The Makefile
-now runs xschem from inside the folder and remakes vb_ladder when tgate
-changes.
+now runs xschem from inside the folder. The select tree has since been
+redrawn with single NMOS switches (section 9) and no longer uses tgate.
 
 7. Simulator tolerance and integration method
 =============================================
@@ -302,8 +302,33 @@ map, only 4 % under the budget, against the 15 % that machine load moves CPU
 time. It also doubles the longest step across the reset (0.21 ns against
 0.11 ns), and a 2 ns step limit stopped the loop at ff_hot before the
 breakpoint source was added (section 8). Stops fail the whole CI run, so the
-bench keeps its settings, and the 5 minute budget stays open in the pending
-file.
+bench keeps its settings.
+
+Fix: the ladder's select tree was the largest block that never switches. It
+was built from 14 copies of the sampling switch (tgate, four transistors each
+with its charge-cancelling dummies), 56 of the 178 transistors in the loop.
+The taps all lie below 0.1 V, so each tree switch is now one NMOS (0.3/0.13)
+with 1.1 V of gate drive, and vb, which draws no DC current, is unchanged. The
+tree fell to 14 transistors and the loop to 136. The following table gives the
+loop bench on the extracted core with the M3 p-well junctions
+(``/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop
+--corner C``, one run at a time on a quiet machine, user plus system time).
+
+=========== ============ ============ ========= ======== ========
+Corner      Before (s)   After (s)    Exponent  Ones     Spread
+                                      after               after (mV)
+=========== ============ ============ ========= ======== ========
+tt          327          270          0.344     300      173.2
+ss_cold                  251          -0.052    300      0.04
+ff_hot      325          242          -0.290    85       463.9
+=========== ============ ============ ========= ======== ========
+
+The loop's figures moved little, because the tree only carries vb's DC level
+onto the 340 fF decoupling capacitor. At tt the exponent went from 0.347 to
+0.344 nat/cycle and the spread from 172.9 to 173.2 mV (same bench before the
+change). At ff_hot, against the clean-clone CI run on 31db629, the exponent
+went from -0.285 to -0.290 nat/cycle and the ones from 80 to 85. The loop
+bench now meets its 5 minute budget at every corner.
 
 10. One select code at every corner
 ===================================
@@ -630,3 +655,80 @@ netlist keeps no device for it, because Magic extracts none. The loop rows
 are judged with the junction from this change on. A cell that keeps its
 follower drop without an isolated well, or with a smaller one, is still
 needed.
+
+14. Settling of the steep branch
+================================
+
+The loop bench at tt on the extracted core with the M3 p-well junctions
+(section 13, and the run after the ladder change of section 9) settles into
+one orbit. hold1 alternates between 1.002 and 0.725 V and hold2 between 0.601
+and 0.427 V, so every bit is a one. The following table compares each step of
+the orbit with the loop's own DC map at code 3.
+
+============ ============= ============= ========== =============
+Map, input   Input (V)     DC map (V)    Loop (V)   DC slope
+============ ============= ============= ========== =============
+map I        1.002         0.604         0.601      0.47
+map I        0.725         0.423         0.427      0.54
+map II       0.601         0.615         0.725      -5.57
+map II       0.427         1.030         1.002      -1.42
+============ ============= ============= ========== =============
+
+Map I, on the rising branch, follows the DC map within 5 mV. Map II misses it
+by 110 mV at the one point where the falling branch is steepest. From 1.002 V
+it covers only 72 % of the 0.39 V fall, and an output that misses the map
+there in the same way every cycle gives a stable orbit.
+
+Cause: near the vertex the falling branch is steep because M1's and M2's
+currents nearly balance there, so an output error is restored only through
+the branch's output resistance, the slope over M1's effective
+transconductance. A ``.dc`` of map_cell on its ladder at code 3 and tt, with
+M2's and M4's currents saved (scratch copy of the loop bench's map deck),
+gives the following figures.
+
+=========== ======== ======== ======== ======== =========== ============
+Input (V)   Output   Slope    M1 (uA)  M2 (uA)  gm of M1    Output
+            (V)                                 with R1     resistance
+                                                (uS)        (kOhm)
+=========== ======== ======== ======== ======== =========== ============
+0.45        0.996    -1.55    0.94     0.94     6.0         257
+0.55        0.799    -2.61    1.56     1.56     6.0         435
+0.60        0.618    -5.54    1.83     1.83     4.2         1307
+0.70        0.410    0.42     2.39     1.90     7.2         58
+1.00        0.603    0.48     4.68     1.84     7.7         63
+=========== ======== ======== ======== ======== =========== ============
+
+During ph2, out2 drives the 25 fF hold capacitor, 17.9 fF of hold1 wiring,
+21.1 fF of out2 wiring, the 24 to 28 fF junction and map I's input
+capacitance (7 to 29 fF at tt), about 100 fF in all. With 1.3 MOhm that is a
+time constant of about 130 ns near 0.6 V, against a 45 ns phase. The
+schematic without core wiring or junction drives about 40 fF and is chaotic
+at tt, with a residual of 20.5 mV rms (section 12).
+
+The transconductance cannot be raised within the cell. R1 keeps M1's current
+at the top of the input range (5.0 uA at 1.1 V) within what M2 and the
+limiter supply (1.9 and 3.1 uA), which bounds M1's transconductance with R1 to
+about 7.5 uS. A slope of 1.6, the least that a chaotic map needs, then gives
+an output resistance of 210 kOhm or more, and four time constants in 45 ns
+need 50 fF or less on the output. The extracted loop carries twice that.
+
+The loop at tt was also run at codes 2, 4 and 5 on the same netlist (loop
+bench on copies with the select code changed). The following table gives the
+figures.
+
+====== ========= ====== ======== ==========
+Code   Exponent  Ones   Spread   Residual
+                 of 300 (mV)     rms (mV)
+====== ========= ====== ======== ==========
+2      0.275     300    163      55.7
+3      0.344     300    173      56.9
+4      0.354     300    175      52.2
+5      0.322     300    170      43.8
+====== ========= ====== ======== ==========
+
+Fix: none within this cell, its 25 fF hold capacitors and its limiter near
+3 uA. The output's capacitance must fall by half. By the isolbox model's
+area term, M3 folded into four fingers in a smaller isolated p-well would cut
+the junction to about a third, and shorter outputs would cut the wiring. That
+estimate, which was not drawn, still leaves about 60 fF, so the loop rows stay
+open in the pending file.

@@ -10,6 +10,7 @@ T {R0-R6 rhigh 0.5/2 (5.9 kOhm): 12 mV a tap at 2 uA} -700 -360 0 0 0.2 0.2 {}
 T {RB rhigh 0.5/1.5 (4.4 kOhm): puts tap 7 at 9 mV} -700 -340 0 0 0.2 0.2 {}
 T {CD cmim 15x15 (340 fF): holds vb against the map cells' gate kick, 20 ns with the ladder} -700 -320 0 0 0.2 0.2 {}
 T {Select inverters at minimum size, static inputs} -700 -300 0 0 0.2 0.2 {}
+T {MSA0-MSC1 NMOS 0.3/0.13: the taps sit below 0.1 V, so one NMOS passes them with 1.1 V of gate drive; vb draws no DC current} -700 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -200 0 0 {name=MD l=4.4u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -620 -200 0 0 {name=l2 lab=tap0}
@@ -72,104 +73,76 @@ C {lab_pin.sym} 120 -230 0 1 {name=lin2d lab=sel2_b}
 C {lab_pin.sym} 80 -200 0 0 {name=lin2g lab=sel2}
 C {lab_pin.sym} 120 -170 0 1 {name=lin2s lab=vss}
 C {lab_pin.sym} 120 -200 0 1 {name=lin2b lab=vss}
-C {tgate.sym} -300 0 0 0 {name=xa0}
-C {lab_pin.sym} -340 0 0 0 {name=la0 lab=tap0}
-C {lab_pin.sym} -260 0 0 1 {name=lb0 lab=pick0_0}
-C {lab_pin.sym} -310 -40 0 0 {name=le0 lab=sel0_b}
-C {lab_pin.sym} -310 40 0 0 {name=lf0 lab=sel0}
-C {lab_pin.sym} -290 -40 0 1 {name=lv0 lab=vdd}
-C {lab_pin.sym} -290 40 0 1 {name=lg0 lab=vss}
-C {tgate.sym} -300 120 0 0 {name=xa1}
-C {lab_pin.sym} -340 120 0 0 {name=la1 lab=tap1}
-C {lab_pin.sym} -260 120 0 1 {name=lb1 lab=pick0_0}
-C {lab_pin.sym} -310 80 0 0 {name=le1 lab=sel0}
-C {lab_pin.sym} -310 160 0 0 {name=lf1 lab=sel0_b}
-C {lab_pin.sym} -290 80 0 1 {name=lv1 lab=vdd}
-C {lab_pin.sym} -290 160 0 1 {name=lg1 lab=vss}
-C {tgate.sym} -300 240 0 0 {name=xa2}
-C {lab_pin.sym} -340 240 0 0 {name=la2 lab=tap2}
-C {lab_pin.sym} -260 240 0 1 {name=lb2 lab=pick0_1}
-C {lab_pin.sym} -310 200 0 0 {name=le2 lab=sel0_b}
-C {lab_pin.sym} -310 280 0 0 {name=lf2 lab=sel0}
-C {lab_pin.sym} -290 200 0 1 {name=lv2 lab=vdd}
-C {lab_pin.sym} -290 280 0 1 {name=lg2 lab=vss}
-C {tgate.sym} -300 360 0 0 {name=xa3}
-C {lab_pin.sym} -340 360 0 0 {name=la3 lab=tap3}
-C {lab_pin.sym} -260 360 0 1 {name=lb3 lab=pick0_1}
-C {lab_pin.sym} -310 320 0 0 {name=le3 lab=sel0}
-C {lab_pin.sym} -310 400 0 0 {name=lf3 lab=sel0_b}
-C {lab_pin.sym} -290 320 0 1 {name=lv3 lab=vdd}
-C {lab_pin.sym} -290 400 0 1 {name=lg3 lab=vss}
-C {tgate.sym} -300 480 0 0 {name=xa4}
-C {lab_pin.sym} -340 480 0 0 {name=la4 lab=tap4}
-C {lab_pin.sym} -260 480 0 1 {name=lb4 lab=pick0_2}
-C {lab_pin.sym} -310 440 0 0 {name=le4 lab=sel0_b}
-C {lab_pin.sym} -310 520 0 0 {name=lf4 lab=sel0}
-C {lab_pin.sym} -290 440 0 1 {name=lv4 lab=vdd}
-C {lab_pin.sym} -290 520 0 1 {name=lg4 lab=vss}
-C {tgate.sym} -300 600 0 0 {name=xa5}
-C {lab_pin.sym} -340 600 0 0 {name=la5 lab=tap5}
-C {lab_pin.sym} -260 600 0 1 {name=lb5 lab=pick0_2}
-C {lab_pin.sym} -310 560 0 0 {name=le5 lab=sel0}
-C {lab_pin.sym} -310 640 0 0 {name=lf5 lab=sel0_b}
-C {lab_pin.sym} -290 560 0 1 {name=lv5 lab=vdd}
-C {lab_pin.sym} -290 640 0 1 {name=lg5 lab=vss}
-C {tgate.sym} -300 720 0 0 {name=xa6}
-C {lab_pin.sym} -340 720 0 0 {name=la6 lab=tap6}
-C {lab_pin.sym} -260 720 0 1 {name=lb6 lab=pick0_3}
-C {lab_pin.sym} -310 680 0 0 {name=le6 lab=sel0_b}
-C {lab_pin.sym} -310 760 0 0 {name=lf6 lab=sel0}
-C {lab_pin.sym} -290 680 0 1 {name=lv6 lab=vdd}
-C {lab_pin.sym} -290 760 0 1 {name=lg6 lab=vss}
-C {tgate.sym} -300 840 0 0 {name=xa7}
-C {lab_pin.sym} -340 840 0 0 {name=la7 lab=tap7}
-C {lab_pin.sym} -260 840 0 1 {name=lb7 lab=pick0_3}
-C {lab_pin.sym} -310 800 0 0 {name=le7 lab=sel0}
-C {lab_pin.sym} -310 880 0 0 {name=lf7 lab=sel0_b}
-C {lab_pin.sym} -290 800 0 1 {name=lv7 lab=vdd}
-C {lab_pin.sym} -290 880 0 1 {name=lg7 lab=vss}
-C {tgate.sym} 0 0 0 0 {name=xb0}
-C {lab_pin.sym} -40 0 0 0 {name=la8 lab=pick0_0}
-C {lab_pin.sym} 40 0 0 1 {name=lb8 lab=pick1_0}
-C {lab_pin.sym} -10 -40 0 0 {name=le8 lab=sel1_b}
-C {lab_pin.sym} -10 40 0 0 {name=lf8 lab=sel1}
-C {lab_pin.sym} 10 -40 0 1 {name=lv8 lab=vdd}
-C {lab_pin.sym} 10 40 0 1 {name=lg8 lab=vss}
-C {tgate.sym} 0 240 0 0 {name=xb1}
-C {lab_pin.sym} -40 240 0 0 {name=la9 lab=pick0_1}
-C {lab_pin.sym} 40 240 0 1 {name=lb9 lab=pick1_0}
-C {lab_pin.sym} -10 200 0 0 {name=le9 lab=sel1}
-C {lab_pin.sym} -10 280 0 0 {name=lf9 lab=sel1_b}
-C {lab_pin.sym} 10 200 0 1 {name=lv9 lab=vdd}
-C {lab_pin.sym} 10 280 0 1 {name=lg9 lab=vss}
-C {tgate.sym} 0 480 0 0 {name=xb2}
-C {lab_pin.sym} -40 480 0 0 {name=la10 lab=pick0_2}
-C {lab_pin.sym} 40 480 0 1 {name=lb10 lab=pick1_1}
-C {lab_pin.sym} -10 440 0 0 {name=le10 lab=sel1_b}
-C {lab_pin.sym} -10 520 0 0 {name=lf10 lab=sel1}
-C {lab_pin.sym} 10 440 0 1 {name=lv10 lab=vdd}
-C {lab_pin.sym} 10 520 0 1 {name=lg10 lab=vss}
-C {tgate.sym} 0 720 0 0 {name=xb3}
-C {lab_pin.sym} -40 720 0 0 {name=la11 lab=pick0_3}
-C {lab_pin.sym} 40 720 0 1 {name=lb11 lab=pick1_1}
-C {lab_pin.sym} -10 680 0 0 {name=le11 lab=sel1}
-C {lab_pin.sym} -10 760 0 0 {name=lf11 lab=sel1_b}
-C {lab_pin.sym} 10 680 0 1 {name=lv11 lab=vdd}
-C {lab_pin.sym} 10 760 0 1 {name=lg11 lab=vss}
-C {tgate.sym} 300 0 0 0 {name=xc0}
-C {lab_pin.sym} 260 0 0 0 {name=la12 lab=pick1_0}
-C {lab_pin.sym} 340 0 0 1 {name=lb12 lab=vb}
-C {lab_pin.sym} 290 -40 0 0 {name=le12 lab=sel2_b}
-C {lab_pin.sym} 290 40 0 0 {name=lf12 lab=sel2}
-C {lab_pin.sym} 310 -40 0 1 {name=lv12 lab=vdd}
-C {lab_pin.sym} 310 40 0 1 {name=lg12 lab=vss}
-C {tgate.sym} 300 240 0 0 {name=xc1}
-C {lab_pin.sym} 260 240 0 0 {name=la13 lab=pick1_1}
-C {lab_pin.sym} 340 240 0 1 {name=lb13 lab=vb}
-C {lab_pin.sym} 290 200 0 0 {name=le13 lab=sel2}
-C {lab_pin.sym} 290 280 0 0 {name=lf13 lab=sel2_b}
-C {lab_pin.sym} 310 200 0 1 {name=lv13 lab=vdd}
-C {lab_pin.sym} 310 280 0 1 {name=lg13 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MSA0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 1 {name=lda0 lab=tap0}
+C {lab_pin.sym} -320 0 0 0 {name=lga0 lab=sel0_b}
+C {lab_pin.sym} -280 30 0 1 {name=lsa0 lab=pick0_0}
+C {lab_pin.sym} -280 0 0 1 {name=lka0 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 120 0 0 {name=MSA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 90 0 1 {name=lda1 lab=tap1}
+C {lab_pin.sym} -320 120 0 0 {name=lga1 lab=sel0}
+C {lab_pin.sym} -280 150 0 1 {name=lsa1 lab=pick0_0}
+C {lab_pin.sym} -280 120 0 1 {name=lka1 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 240 0 0 {name=MSA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 210 0 1 {name=lda2 lab=tap2}
+C {lab_pin.sym} -320 240 0 0 {name=lga2 lab=sel0_b}
+C {lab_pin.sym} -280 270 0 1 {name=lsa2 lab=pick0_1}
+C {lab_pin.sym} -280 240 0 1 {name=lka2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 360 0 0 {name=MSA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 330 0 1 {name=lda3 lab=tap3}
+C {lab_pin.sym} -320 360 0 0 {name=lga3 lab=sel0}
+C {lab_pin.sym} -280 390 0 1 {name=lsa3 lab=pick0_1}
+C {lab_pin.sym} -280 360 0 1 {name=lka3 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 480 0 0 {name=MSA4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 450 0 1 {name=lda4 lab=tap4}
+C {lab_pin.sym} -320 480 0 0 {name=lga4 lab=sel0_b}
+C {lab_pin.sym} -280 510 0 1 {name=lsa4 lab=pick0_2}
+C {lab_pin.sym} -280 480 0 1 {name=lka4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MSA5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 570 0 1 {name=lda5 lab=tap5}
+C {lab_pin.sym} -320 600 0 0 {name=lga5 lab=sel0}
+C {lab_pin.sym} -280 630 0 1 {name=lsa5 lab=pick0_2}
+C {lab_pin.sym} -280 600 0 1 {name=lka5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=MSA6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 690 0 1 {name=lda6 lab=tap6}
+C {lab_pin.sym} -320 720 0 0 {name=lga6 lab=sel0_b}
+C {lab_pin.sym} -280 750 0 1 {name=lsa6 lab=pick0_3}
+C {lab_pin.sym} -280 720 0 1 {name=lka6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 840 0 0 {name=MSA7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 810 0 1 {name=lda7 lab=tap7}
+C {lab_pin.sym} -320 840 0 0 {name=lga7 lab=sel0}
+C {lab_pin.sym} -280 870 0 1 {name=lsa7 lab=pick0_3}
+C {lab_pin.sym} -280 840 0 1 {name=lka7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=ldb0 lab=pick0_0}
+C {lab_pin.sym} -20 0 0 0 {name=lgb0 lab=sel1_b}
+C {lab_pin.sym} 20 30 0 1 {name=lsb0 lab=pick1_0}
+C {lab_pin.sym} 20 0 0 1 {name=lkb0 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MSB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=ldb1 lab=pick0_1}
+C {lab_pin.sym} -20 240 0 0 {name=lgb1 lab=sel1}
+C {lab_pin.sym} 20 270 0 1 {name=lsb1 lab=pick1_0}
+C {lab_pin.sym} 20 240 0 1 {name=lkb1 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MSB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=ldb2 lab=pick0_2}
+C {lab_pin.sym} -20 480 0 0 {name=lgb2 lab=sel1_b}
+C {lab_pin.sym} 20 510 0 1 {name=lsb2 lab=pick1_1}
+C {lab_pin.sym} 20 480 0 1 {name=lkb2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MSB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=ldb3 lab=pick0_3}
+C {lab_pin.sym} -20 720 0 0 {name=lgb3 lab=sel1}
+C {lab_pin.sym} 20 750 0 1 {name=lsb3 lab=pick1_1}
+C {lab_pin.sym} 20 720 0 1 {name=lkb3 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSC0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=ldc0 lab=pick1_0}
+C {lab_pin.sym} 280 0 0 0 {name=lgc0 lab=sel2_b}
+C {lab_pin.sym} 320 30 0 1 {name=lsc0 lab=vb}
+C {lab_pin.sym} 320 0 0 1 {name=lkc0 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=MSC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 210 0 1 {name=ldc1 lab=pick1_1}
+C {lab_pin.sym} 280 240 0 0 {name=lgc1 lab=sel2}
+C {lab_pin.sym} 320 270 0 1 {name=lsc1 lab=vb}
+C {lab_pin.sym} 320 240 0 1 {name=lkc1 lab=vss}
 C {ipin.sym} -800 0 0 0 {name=p1 lab=sel0}
 C {ipin.sym} -800 40 0 0 {name=p2 lab=sel1}
 C {ipin.sym} -800 80 0 0 {name=p3 lab=sel2}

@@ -63,7 +63,7 @@ All four planted faults were caught in that run: limiter_gate_to_vdd by the map 
 
 On the extracted core, with the junctions, the loop settles into a two-point orbit at tt with every bit a one, and at ss_cold it settles at one point. At ff_hot it keeps its spread and gives 0 bad bits with 80 ones, but its exponent is negative. The lyapunov row is defined on the DC map's slopes at the visited samples, so the two-point orbit at tt, which lies on steep parts of the map, still gives 0.347 nat/cycle there. Without the junctions, the drawn core's LVS schematic (no wire loads inside the core) gives 0 bad bits, 0.631 nat/cycle and 437 mV at tt, with a residual of 20.5 mV rms (`signoff sim signoff/texalo.toml loop --corner tt --schematic`, before the benches added the junctions). The cause and the checks that narrowed it down are in the failure notes, sections 12 and 13. The loop bench of the CI run also gives a residual against the DC map of 56.8 mV rms at tt, 2.5 mV at ss_cold and 38.8 mV at ff_hot, and all ten period samples at tt settle into a period of 2.
 
-The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner C` gave 327 s of CPU time at tt and 325 s at ff_hot on the extracted core with the M3 p-well junctions (user plus system time), on a quiet machine (nothing else running), against a budget of 5 minutes. Cheaper step settings were tried and not taken (failure notes, section 9). The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner C` gave 270 s of CPU time at tt, 251 s at ss_cold and 242 s at ff_hot on the extracted core with the M3 p-well junctions (user plus system time), each run alone on a quiet machine, against a budget of 5 minutes. The bench met that budget once the ladder's select tree moved to single NMOS switches (failure notes, section 9). The whole-circuit benches force time points every 0.2 ns across the slicer's reset, because a longer step there turned the solution NaN in some runs (failure notes, section 8).
 
 The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.578 nat/cycle for the worst of 50 starts, 661 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 3 of 10 mismatch samples. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), and the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`).
 

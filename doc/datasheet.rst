@@ -91,7 +91,7 @@ ff_hot   ff      1.32 V 85 C  bcs       bcs
 =============================
 
 Every figure below comes from the clean-clone CI run (``bash .ci/run`` on
-commit 31db629, ``signoff run`` on each configuration) unless its row names
+commit 2d1c341, ``signoff run`` on each configuration) unless its row names
 another run. The source column says what was simulated. "Extracted" means that
 chaos_core is the netlist Magic extracts from the drawn core (capacitance
 only) with the junctions of M3's isolated p-wells added by the benches, while the non-overlap generator, the ladder and the map cell of the DC
@@ -107,20 +107,20 @@ figure in bold misses its limit.
 Characteristic                  Limit        tt         ss_cold    ff_hot    Source
 =============================== ============ ========== ========== ========= =========
 Bad bits of 300                 0            **300**    **300**    0         extracted
-Ones of 300                                  300        300        80        extracted
-Lyapunov exponent (nat/cycle)   0.05 or more 0.347      **-0.052** **-0.285** extracted
+Ones of 300                                  300        300        85        extracted
+Lyapunov exponent (nat/cycle)   0.05 or more 0.344      **-0.052** **-0.290** extracted
 Spread of out_1 (mV)            400 or more  **173**    **0.03**   464       extracted
 Aperiodic share, 10 samples     0.9 or more  **0.0**                         extracted
-Start-up spread from 0 V (mV)   100 or more  287        **2.2**    451       extracted
-Start-up spread from vdd (mV)   100 or more  173        **0.9**    380       extracted
+Start-up spread from 0 V (mV)   100 or more  287        **2.1**    441       extracted
+Start-up spread from vdd (mV)   100 or more  173        **0.9**    441       extracted
 Ladder current at power-up (uA) 1.0 or more  1.70       1.13       2.27      schematic
-Slicer offset sigma (mV)        15 or less   8.8        8.0        9.5       extracted
+Slicer offset sigma (mV)        15 or less   10.3       9.6        10.8      extracted
 Supply power at 10 MS/s (uW)    30 or less   11.8                            extracted
-Model less transistor exponent  0.1 or less  **0.336**  0.009      **1.140** model
-Model exponent, noise off                    0.683      -0.061     0.855     model
-Min-entropy (bit/bit)           0.9, stretch 0.898      0          0.459     model
-Hold noise estimate (mV rms)                 0.612      0.461      0.640     schematic
-Core spread, core alone (mV)    400 or more  **304**    **100**    470       extracted
+Model less transistor exponent  0.1 or less  **0.331**  0.009      **1.130** model
+Model exponent, noise off                    0.675      -0.061     0.840     model
+Min-entropy (bit/bit)           0.9, stretch 0.876      0          0.463     model
+Hold noise estimate (mV rms)                 0.613      0.461      0.641     schematic
+Core spread, core alone (mV)    400 or more  **305**    **95**     471       extracted
 =============================== ============ ========== ========== ========= =========
 
 The offset row holds 30 mismatch samples at each corner, and the aperiodic
@@ -131,12 +131,12 @@ that the loop visits, so the two-point orbit at tt, which lies on steep parts
 of the map, meets the row although the loop is periodic. The bad bits, the
 spread and the aperiodic row show the orbit.
 
-The loop bench also prints its residual against the DC map, 56.8 mV rms at tt,
-2.5 mV at ss_cold and 38.8 mV at ff_hot, and the time from the slicer's
-decision to ph2 rising, 0.96, 1.31 and 0.68 ns. At ss_cold the loop settles at
+The loop bench also prints its residual against the DC map, 56.9 mV rms at tt,
+2.5 mV at ss_cold and 39.5 mV at ff_hot, and the time from the slicer's
+decision to ph2 rising, 0.96, 1.31 and 0.70 ns. At ss_cold the loop settles at
 one point, so all 300 bits are ones and count as bad. At tt the extracted loop
 settles into a two-point orbit with hold1 above mid-supply (failure notes,
-section 12). Before the benches added the junctions of M3's isolated p-wells
+sections 12 and 14). Before the benches added the junctions of M3's isolated p-wells
 (failure notes, section 13), the extracted loop was chaotic at ff_hot (0.220
 nat/cycle, 489 mV, clean-clone CI run on ad06a4d), and the drawn core's LVS
 schematic, with no wire loads inside the core, gave 0 bad bits, 0.631
@@ -173,15 +173,17 @@ verdict for the default code and its neighbours, from the clean-clone CI run.
 ======== =============================== ================================ ===============================
 Corner   Code 2                          Code 3                           Code 4
 ======== =============================== ================================ ===============================
-tt       0.473 nat/cycle, 667 mV, rarer  0.578 nat/cycle, 661 mV, rarer   0.468 nat/cycle, 650 mV, rarer
-         bit 0.07, fails                 bit 0.29, limiter 3.14 uA,       bit 0.18, fails
+tt       0.453 nat/cycle, 670 mV, rarer  0.577 nat/cycle, 660 mV, rarer   0.429 nat/cycle, 650 mV, rarer
+         bit 0.08, fails                 bit 0.27, limiter 3.14 uA,       bit 0.14, fails
                                          passes
 ss_cold  periodic, fails                 periodic, fails                  periodic, fails
-ff_hot   0.405 nat/cycle, 535 mV, passes 0.781 nat/cycle, 528 mV, passes  periodic, fails
+ff_hot   0.412 nat/cycle, 535 mV, passes 0.782 nat/cycle, 528 mV, passes  periodic, fails
 ======== =============================== ================================ ===============================
 
-Code 3 passes in 3 of 10 fixed-seed mismatch samples at tt. The gate's
-conditions at ss_cold, its neighbour condition at tt and its mismatch
+Code 3 passes in 8 of 10 fixed-seed mismatch samples at tt, against 3 of 10
+in the run before the ladder's select tree changed. The nominal cell moved by
+less than 1 mV at its vertex, so the change is read as a different draw of
+the ten samples and not as a gain of the design. The gate's conditions at ss_cold, its neighbour condition at tt and its mismatch
 condition are not met, and four families of cell and bias sizings did not meet
 them (failure notes, section 10).
 
@@ -231,7 +233,7 @@ gives its parameters, computed by ``python3 -m texalo.health_cutoffs``.
 Parameter               Value   How it is computed
 ======================= ======= ==================================================
 Design min-entropy H    0.125   below the model's most-common-value estimate at
-                                every working corner (0.898 at tt, 0.459 at
+                                every working corner (0.876 at tt, 0.463 at
                                 ff_hot), lowered for the correlated runs below
 Repetition cutoff       321     1 + ceil(40/H)
 Proportion window       1024    the standard's window for binary samples
@@ -284,26 +286,29 @@ Row or item                     Best figure and reason
 =============================== ===========================================================
 function_tt, function           300 bad bits at tt on the extracted core (two-point orbit)
                                 and at ss_cold (no chaotic code); 0 at ff_hot
-lyapunov, spread                0.347 nat/cycle at tt on a two-point orbit of 173 mV;
-                                464 mV at ff_hot with -0.285 nat/cycle; both missed at
+lyapunov, spread                0.344 nat/cycle at tt on a two-point orbit of 173 mV;
+                                464 mV at ff_hot with -0.290 nat/cycle; both missed at
                                 ss_cold
 aperiodic                       0 of 10 mismatch samples aperiodic at tt on the extracted
                                 core, every sample of period 2
 startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (2.2 and 0.9 mV)
-model_lyapunov                  met at ss_cold (0.009), missed at tt (0.336) and ff_hot
-                                (1.140), where the transistor loop misses its DC map
-core_spread                     470 mV at ff_hot, 304 mV at tt, 100 mV at ss_cold
+model_lyapunov                  met at ss_cold (0.009), missed at tt (0.331) and ff_hot
+                                (1.130), where the transistor loop misses its DC map
+core_spread                     471 mV at ff_hot, 305 mV at tt, 95 mV at ss_cold
 map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
-loop residual                   56.8 mV rms at tt against a budget of 10 mV
+loop residual                   56.9 mV rms at tt against a budget of 10 mV
 timestep stops                  none in the run, because the benches force time points
                                 across the slicer reset; the cause is not found
-model design check              the model with tables shifted by 5 mV gives 0.287 nat/cycle
+model design check              the model with tables shifted by 5 mV gives 0.276 nat/cycle
                                 at tt and short periods at ss_cold and ff_hot
-min_entropy (stretch)           0.898 bit/bit at tt, below 0.9
+min_entropy (stretch)           0.876 bit/bit at tt, below 0.9
 =============================== ===========================================================
 
 The cause that the rows share is the map cell. Its chaotic windows are
 narrow, none exists at ss_cold, and the loop leaves them when the drawn
 core's wiring, the cell's input capacitance and the junction of M3's
-isolated p-well load the hold and output nodes (failure notes, sections 10,
-12 and 13). No row above has been declared out of reach.
+isolated p-well load the hold and output nodes (failure notes, sections 10
+and 12 to 14). On the extracted core the falling branch cannot settle at its
+steepest point on about 100 fF, and R1, which keeps M1's current within what
+M2 and the limiter supply, bounds the branch's transconductance. The
+output's capacitance would have to fall to about 50 fF. No row above has been declared out of reach.

@@ -711,6 +711,10 @@ limiter supply (1.9 and 3.1 uA), which bounds M1's transconductance with R1 to
 about 7.5 uS. A slope of 1.6, the least that a chaotic map needs, then gives
 an output resistance of 210 kOhm or more, and four time constants in 45 ns
 need 50 fF or less on the output. The extracted loop carries twice that.
+The bound is needed but not enough. With the wiring of the hold and output
+nodes cut to one fifth and no junction, the extracted loop drove about 50 fF
+and followed its map within 21.7 mV rms, and it still settled into the
+two-point orbit (section 12).
 
 The loop at tt was also run at codes 2, 4 and 5 on the same netlist (loop
 bench on copies with the select code changed). The following table gives the

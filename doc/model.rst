@@ -183,24 +183,28 @@ orbit.
 In the models configuration the transistor loop runs on the extracted
 chaos_core, with the junctions of M3's isolated p-wells added by the bench.
 The following table gives the figures that change, from the clean-clone CI
-run (``bash .ci/run`` on commit 31db629). The model's exponents are the same
-as above, because the DC tables come from the schematic map cell. The hold
-noise deck carries the junctions as well, which lowers its sigma.
+run (``bash .ci/run`` on commit 2d1c341). The DC tables still come from the
+schematic map cell, and the model's exponents moved only with the ladder's
+new select tree. The hold noise deck carries the junctions as well, which
+lowers its sigma.
 
 =========================== ======== ======== ========
 Figure                      tt       ss_cold  ff_hot
 =========================== ======== ======== ========
-lyapunov_transistor         0.347    -0.052   -0.285
-lyapunov_transistor_sem     0.000    0.000    0.156
-lyapunov_error              0.336    0.009    1.140
-min_entropy                 0.898    0        0.459
-noise_sigma_mv              0.612    0.461    0.640
+lyapunov                    0.675    -0.061   0.840
+lyapunov_transistor         0.344    -0.052   -0.290
+lyapunov_transistor_sem     0.000    0.000    0.135
+lyapunov_error              0.331    0.009    1.130
+min_entropy                 0.876    0        0.463
+noise_sigma_mv              0.613    0.461    0.641
+offset_lyapunov_min         0.276    -0.081   -0.016
+offset_periodic             0        1        1
 =========================== ======== ======== ========
 
 On the extracted core the loop settles into a two-point orbit at tt, whose
-DC slopes give 0.347 nat/cycle although the orbit is periodic, and at ff_hot
+DC slopes give 0.344 nat/cycle although the orbit is periodic, and at ff_hot
 it keeps its spread but visits the map where its slopes are gentle (failure
-notes, sections 12 and 13). So the agreement row misses by more there. The
+notes, sections 12 to 14). So the agreement row misses by more there. The
 model is not changed to follow the transistors, because its tables must be
 the DC sweep.
 

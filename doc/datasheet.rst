@@ -297,8 +297,6 @@ model_lyapunov                  met at ss_cold (0.009), missed at tt (0.331) and
 core_spread                     471 mV at ff_hot, 305 mV at tt, 95 mV at ss_cold
 map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
 loop residual                   56.9 mV rms at tt against a budget of 10 mV
-timestep stops                  none in the run, because the benches force time points
-                                across the slicer reset; the cause is not found
 model design check              the model with tables shifted by 5 mV gives 0.276 nat/cycle
                                 at tt and short periods at ss_cold and ff_hot
 min_entropy (stretch)           0.876 bit/bit at tt, below 0.9

@@ -136,8 +136,9 @@ withdrawn.
      - The strobe now falls with the ph2 rise instead of at the end of an rhigh
        ramp, and the offset bench steps at 50 ps at most, which removed the
        offset stop. The whole-circuit benches force time points every 0.2 ns
-       across the reset, because a longer step there turned the solution NaN.
-       The device that returns NaN is not found (failure notes, section 8).
+       across the reset. A longer step there leaves Newton at kilovolts on the
+       slicer's NOR latch, where MS4P returns NaN, and ngspice restarts every
+       shorter step from that iterate (failure notes, section 8).
      - The whole CI run, with no stopped simulation.
    * - C4
      - The loop bench took 565 CPU s for 320 cycles, mostly in two ladders

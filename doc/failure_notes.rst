@@ -208,15 +208,15 @@ loop at tt                          delayed          16.95 us, 51.7 ns into
 The first clean-clone CI run on this generator then stopped twice more: the
 power bench at tt at 52.38 ns into cycle 5 and the loop bench at ff_hot, both
 at the reset. A 10 MOhm shunt on a floating node of the SR latch, and the same
-shunt on an unrelated node, each let the power run through, so the stop
-follows the step sequence and not one node that can be named.
+shunt on an unrelated node, each let the power run through. Any change to the
+circuit changes the step sequence, so these runs could not name the node.
 
 Fix: stimulus.spice carries a source that only sets breakpoints, every 0.2 ns
 from 50.5 to 55 ns into each cycle, so no step longer than 0.2 ns crosses the
 ph2 rise and the reset. With it the power bench at tt, the loop bench at
 ff_hot (318 s of CPU time) and all ten period samples at tt ran through, and
 the period row gave 9 of 10 samples aperiodic. The device that turns the
-solution NaN is still not found, which the pending file keeps.
+solution NaN was found later, as the end of this section describes.
 
 The following table gives the generator's block bench
 (``benches/blocks/nonoverlap.sp`` with each corner's models) before and after,
@@ -234,6 +234,61 @@ strobe width (ns)                           17.1    1.74    23.3    2.31    11.0
 strobe fall after ph2 rise (ns)             15.4    0.027   21.1    0.041   9.33    0.025
 power (uW)                                  2.71    1.78    1.93    1.36    3.95    2.50
 =========================================== ======= ======= ======= ======= ======= =======
+
+The device was found with an instrumented copy of the kit's PSP 103
+Verilog-A source, compiled with OpenVAF-reloaded in a scratch folder. One
+added statement prints an instance's terminal voltages, currents and charges
+whenever a terminal voltage exceeds 5 V or a result is not finite. A binary
+compiled here, with or without that statement, rounds differently from the
+kit's, so its step sequence leaves the kit's after about 20 time points and
+the kit's stops do not recur.
+On commit 84d12a7, the last before the forced time points, with the
+schematic core, ``signoff sim signoff/texalo.toml power --corner tt`` stops
+with the kit's binary at 552.38 ns as in the CI run, but not with the
+instrumented one. The search was therefore repeated with the instrumented
+model on that commit's power deck at tt with mismatch seeds 1 to 12. Seed 5
+stopped at 52.53 ns, in the first slicer reset. The following table gives
+the attempts at that point.
+
+========== ============ ======================================================
+Attempt    Step end     What the instrumented model printed
+           (ns)
+========== ============ ======================================================
+1          52.93        Newton reaches 4.5 to 7.5 V on the strobe line and on
+                        the slicer's NOR latch and set inverter (out, outb,
+                        seta) and does not converge on this 0.40 ns step
+2          52.63        the first evaluation already sees up to 8.5 kV on the
+                        NOR latch, and the set inverters follow; the iterates
+                        grow to 3e15 V, where MS4P returns NaN for its current
+                        and charges
+3 and      52.54 down   every terminal voltage is NaN from the first
+later      to 52.527    evaluation, down to the minimum step
+========== ============ ======================================================
+
+Cause: the 0.40 ns step spans the ph2 rise, the strobe fall and the slicer
+reset at once. The PSP 103 source calls no ``$limit``, so ngspice applies no
+voltage limiting to these transistors, and the NOR latch's inner nodes carry
+only junction capacitance in the schematic, which gives them almost no
+companion conductance on a long step. After a failed step ngspice restarts
+Newton from the failed iterate, and an OSDI device takes its bias from that
+iterate, so the shorter step starts at kilovolts and the NaN from MS4P stays in
+every later attempt. The node named in the log is only the first node of the
+circuit.
+
+Three further runs check this. With the forced time points the same seed 5
+deck runs its 50 cycles, and no iterate passes 5.8 V (in the generator's
+inverters). On the extracted core the period deck was run without the forced
+time points with the instrumented model, for mismatch seeds 1 to 6 at tt and
+at ff_hot. None stopped, the largest iterate was 11.8 V on the slicer's strobe
+buffer, and the NOR latch never passed 5 V. With the kit's model and no forced
+time points, the period deck ran 16 seeds at tt and 12 at ff_hot with a 1 ns
+step limit and 8 seeds at each of these corners with a 2 ns limit, and the
+power deck ran 200 cycles at tt, all without a stop.
+
+Fix: the forced time points stay in stimulus.spice, because they remove the
+long step across the reset that starts the failure, on the schematic and on
+the drawn core alike. They cost 18 % of the period deck's CPU time (134.6
+against 113.9 s user time for seed 1 at tt, both runs side by side).
 
 9. Loop bench cost
 ==================

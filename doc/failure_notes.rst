@@ -711,6 +711,34 @@ are judged with the junction from this change on. A cell that keeps its
 follower drop without an isolated well, or with a smaller one, is still
 needed.
 
+Correction: the isolbox above was sized to the ring's outer box, but the kit's
+model takes the box outside a 1.05 um ring, while the drawn ring is 1.4 um
+wide. Its p-well came out at 3.4 by 7.2 um against the drawn 2.7 by 6.5 um,
+and its junction about 25 % too large. The benches now size it at 4.8 by
+8.6 um, which gives the drawn p-well's area and perimeter and 18.0, 19.3 and
+21.1 fF with the output at 0.3, 0.6 and 0.9 V (``.ac`` at tt, scratch deck).
+The following table gives the loop bench on the extracted core
+(``signoff sim signoff/texalo.toml loop --corner C`` on a copy of the project
+with each size) next to a smaller p-well of 2.5 by 3.0 um (isolbox 4.6 by
+5.1 um, 8.2 to 9.6 fF), which was not drawn. The first row is the CI run on
+2d1c341.
+
+=================================== ====== ======== ====== ======== ==========
+p-well of the junction              Corner Exponent Ones   Spread   Residual
+                                           (nat/    of 300 (mV)     rms (mV)
+                                           cycle)
+=================================== ====== ======== ====== ======== ==========
+3.4 by 7.2 um (ring's outer box)    tt     0.344    300    173      56.9
+3.4 by 7.2 um (ring's outer box)    ff_hot -0.290   85     464      39.5
+2.7 by 6.5 um (drawn)               tt     0.242    300    178      58.4
+2.7 by 6.5 um (drawn)               ff_hot 0.195    74     469      35.8
+2.5 by 3.0 um (not drawn)           tt     -0.133   300    182      56.6
+2.5 by 3.0 um (not drawn)           ff_hot 0.356    66     480      31.1
+=================================== ====== ======== ====== ======== ==========
+
+At ff_hot the exponent returns with the drawn size. At tt every size leaves
+the loop in its two-point orbit with every bit a one.
+
 14. Settling of the steep branch
 ================================
 
@@ -755,7 +783,8 @@ Input (V)   Output   Slope    M1 (uA)  M2 (uA)  gm of M1    Output
 
 During ph2, out2 drives the 25 fF hold capacitor, 17.9 fF of hold1 wiring,
 21.1 fF of out2 wiring, the 24 to 28 fF junction and map I's input
-capacitance (7 to 29 fF at tt), about 100 fF in all. With 1.3 MOhm that is a
+capacitance (7 to 29 fF at tt), about 100 fF in all (about 95 fF with the
+junction sized to the drawn p-well, section 13). With 1.3 MOhm that is a
 time constant of about 130 ns near 0.6 V, against a 45 ns phase. The
 schematic without core wiring or junction drives about 40 fF and is chaotic
 at tt, with a residual of 20.5 mV rms (section 12).
@@ -786,8 +815,9 @@ Code   Exponent  Ones   Spread   Residual
 ====== ========= ====== ======== ==========
 
 Fix: none within this cell, its 25 fF hold capacitors and its limiter near
-3 uA. The output's capacitance must fall by half. By the isolbox model's
-area term, M3 folded into four fingers in a smaller isolated p-well would cut
-the junction to about a third, and shorter outputs would cut the wiring. That
-estimate, which was not drawn, still leaves about 60 fF, so the loop rows stay
-open in the pending file.
+3 uA. The output's capacitance must fall by half. Folding M3 into four
+fingers was estimated and not drawn. The kit device's guard ring and its
+spacing take most of the well, so the p-well would shrink by about a quarter.
+Even a p-well of 2.5 by 3.0 um, below what the guard ring allows, leaves the
+loop at tt in its two-point orbit (section 13), so the loop rows stay open in
+the pending file.

@@ -11,7 +11,7 @@ T {M2 0.26/4.4: triode load at a low vb, 2.2 uA at the vertex} -260 290 0 0 0.2 
 T {M3 4.2/0.14: wide follower in subthreshold, body at its source for a 0.25 V drop} -260 310 0 0 0.2 0.2 {}
 T {M4 0.47/4.4: limiter, 3.1 uA at full input, same length as M2 and the vb diode} -260 330 0 0 0.2 0.2 {}
 T {M3 body needs an isolated p-well} 200 -150 0 0 0.2 0.2 {}
-T {its junction to the vdd ring (24 to 28 fF on vout) is not extracted,
+T {its junction to the vdd ring (18 to 21 fF on vout) is not extracted,
 so the benches add the kit's isolbox} 200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M1 l=0.15u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 70 0 1 {name=l1 lab=vout}

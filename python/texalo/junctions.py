@@ -10,8 +10,10 @@ from texalo.records import DataError
 # Each map cell's M3 sits in an isolated p-well that is the cell's output,
 # inside an NWell ring on the cell's vdd. Magic does not extract the junction
 # and the LVS schematic has no device for it, so the benches add the kit's
-# isolbox, sized to the ring's outer box (5.5 by 9.3 um), to every netlist.
-ISOLBOX = "isolbox w=5.5u l=9.3u"
+# isolbox to every netlist. The isolbox takes the box outside a 1.05 um ring;
+# the drawn ring is 1.4 um wide, so 4.8 by 8.6 um gives the drawn p-well's
+# area and perimeter (2.7 by 6.5 um).
+ISOLBOX = "isolbox w=4.8u l=8.6u"
 
 # output net, ring net: the dummy map has its supplies at vss
 JUNCTIONS = (("out1", "vdd"), ("out2", "vdd"), ("dummy_out", "vss"))

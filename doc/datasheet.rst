@@ -91,7 +91,7 @@ ff_hot   ff      1.32 V 85 C  bcs       bcs
 =============================
 
 Every figure below comes from the clean-clone CI run (``bash .ci/run`` on
-commit 2d1c341, ``signoff run`` on each configuration) unless its row names
+commit b977dba, ``signoff run`` on each configuration) unless its row names
 another run. The source column says what was simulated. "Extracted" means that
 chaos_core is the netlist Magic extracts from the drawn core (capacitance
 only) with the junctions of M3's isolated p-wells added by the benches, while the non-overlap generator, the ladder and the map cell of the DC
@@ -107,41 +107,44 @@ figure in bold misses its limit.
 Characteristic                  Limit        tt         ss_cold    ff_hot    Source
 =============================== ============ ========== ========== ========= =========
 Bad bits of 300                 0            **300**    **300**    0         extracted
-Ones of 300                                  300        300        85        extracted
-Lyapunov exponent (nat/cycle)   0.05 or more 0.344      **-0.052** **-0.290** extracted
-Spread of out_1 (mV)            400 or more  **173**    **0.03**   464       extracted
+Ones of 300                                  300        300        74        extracted
+Lyapunov exponent (nat/cycle)   0.05 or more 0.242      **-0.052** 0.195     extracted
+Spread of out_1 (mV)            400 or more  **178**    **0.06**   469       extracted
 Aperiodic share, 10 samples     0.9 or more  **0.0**                         extracted
-Start-up spread from 0 V (mV)   100 or more  287        **2.1**    441       extracted
-Start-up spread from vdd (mV)   100 or more  173        **0.9**    441       extracted
+Start-up spread from 0 V (mV)   100 or more  296        **2.8**    426       extracted
+Start-up spread from vdd (mV)   100 or more  178        **0.7**    435       extracted
 Ladder current at power-up (uA) 1.0 or more  1.70       1.13       2.27      schematic
-Slicer offset sigma (mV)        15 or less   10.3       9.6        10.8      extracted
+Slicer offset sigma (mV)        15 or less   10.2       9.5        10.8      extracted
 Supply power at 10 MS/s (uW)    30 or less   11.8                            extracted
-Model less transistor exponent  0.1 or less  **0.331**  0.009      **1.130** model
+Model less transistor exponent  0.1 or less  **0.432**  0.009      **0.645** model
 Model exponent, noise off                    0.675      -0.061     0.840     model
-Min-entropy (bit/bit)           0.9, stretch 0.876      0          0.463     model
-Hold noise estimate (mV rms)                 0.613      0.461      0.641     schematic
-Core spread, core alone (mV)    400 or more  **305**    **95**     471       extracted
+Min-entropy (bit/bit)           0.9, stretch 0.906      0          0.461     model
+Hold noise estimate (mV rms)                 0.620      0.467      0.652     schematic
+Core spread, core alone (mV)    400 or more  **317**    **99**     475       extracted
 =============================== ============ ========== ========== ========= =========
 
 The offset row holds 30 mismatch samples at each corner, and the aperiodic
-row 10 at tt, each of which settles into a period of 2. The model row
+row 10 at tt, of which nine settle into a period of 2 and one into a period
+of 4. The model row
 compares the noiseless model with the transistor loop, both from the same DC
 slopes. The exponent is the mean of ln|slope| of the DC map at the samples
 that the loop visits, so the two-point orbit at tt, which lies on steep parts
 of the map, meets the row although the loop is periodic. The bad bits, the
 spread and the aperiodic row show the orbit.
 
-The loop bench also prints its residual against the DC map, 56.9 mV rms at tt,
-2.5 mV at ss_cold and 39.5 mV at ff_hot, and the time from the slicer's
-decision to ph2 rising, 0.96, 1.31 and 0.70 ns. At ss_cold the loop settles at
+The loop bench also prints its residual against the DC map, 58.4 mV rms at tt,
+2.3 mV at ss_cold and 35.8 mV at ff_hot, and the time from the slicer's
+decision to ph2 rising, 0.97, 1.31 and 0.72 ns. At ss_cold the loop settles at
 one point, so all 300 bits are ones and count as bad. At tt the extracted loop
 settles into a two-point orbit with hold1 above mid-supply (failure notes,
-sections 12 and 14). Before the benches added the junctions of M3's isolated p-wells
-(failure notes, section 13), the extracted loop was chaotic at ff_hot (0.220
-nat/cycle, 489 mV, clean-clone CI run on ad06a4d), and the drawn core's LVS
-schematic, with no wire loads inside the core, gave 0 bad bits, 0.631
-nat/cycle, 437 mV and a residual of 20.5 mV rms at tt (``signoff sim
-signoff/texalo.toml loop --corner tt --schematic``).
+sections 12 and 14). At ff_hot the extracted loop is chaotic, with 0 bad
+bits. The junctions of M3's isolated p-wells are now sized to the drawn
+p-well. Sized to the ring's outer box, as in the CI run on 2d1c341, they cost
+the loop its exponent at ff_hot (-0.290 nat/cycle, failure notes, section
+13). Without any junction the drawn core's LVS schematic, with no wire loads
+inside the core, gave 0 bad bits, 0.631 nat/cycle, 437 mV and a residual of
+20.5 mV rms at tt (``signoff sim signoff/texalo.toml loop --corner tt
+--schematic``).
 
 The hold noise is the rms over five inputs of the noise that ``.noise`` gives
 at hold2 with map I driving it through S1, integrated from 100 Hz to 1 THz.
@@ -215,10 +218,10 @@ LU.b and wide-metal spacing    no violation none, worst N+ to tie 10.3 um
 
 The LU.b and wide-metal spacing figures come from the project's own rule
 script (``make rules``) on the core's GDS. The isolated p-well of each map
-cell's M3 forms a junction of 24 to 28 fF from vout to vdd (the kit's
-isolbox), which the extraction does not carry, so every bench that
-simulates chaos_core adds it to the core's netlist. It costs the loop its
-chaos at ff_hot on the extracted core and at tt on the schematic (failure
+cell's M3 forms a junction of 18 to 21 fF from vout to vdd (the kit's
+isolbox, sized to the drawn p-well of 2.7 by 6.5 um), which the extraction
+does not carry, so every bench that simulates chaos_core adds it to the
+core's netlist. It costs the loop its chaos at tt on the schematic (failure
 notes, section 13).
 
 7. Health test
@@ -233,7 +236,7 @@ gives its parameters, computed by ``python3 -m texalo.health_cutoffs``.
 Parameter               Value   How it is computed
 ======================= ======= ==================================================
 Design min-entropy H    0.125   below the model's most-common-value estimate at
-                                every working corner (0.876 at tt, 0.463 at
+                                every working corner (0.906 at tt, 0.461 at
                                 ff_hot), lowered for the correlated runs below
 Repetition cutoff       321     1 + ceil(40/H)
 Proportion window       1024    the standard's window for binary samples
@@ -286,20 +289,23 @@ Row or item                     Best figure and reason
 =============================== ===========================================================
 function_tt, function           300 bad bits at tt on the extracted core (two-point orbit)
                                 and at ss_cold (no chaotic code); 0 at ff_hot
-lyapunov, spread                0.344 nat/cycle at tt on a two-point orbit of 173 mV;
-                                464 mV at ff_hot with -0.290 nat/cycle; both missed at
-                                ss_cold
+lyapunov                        0.242 nat/cycle at tt on a two-point orbit and 0.195 at
+                                ff_hot; missed at ss_cold (-0.052)
+spread                          469 mV at ff_hot; missed at tt (178 mV, two-point orbit)
+                                and at ss_cold
 aperiodic                       0 of 10 mismatch samples aperiodic at tt on the extracted
-                                core, every sample of period 2
-startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (2.2 and 0.9 mV)
-model_lyapunov                  met at ss_cold (0.009), missed at tt (0.331) and ff_hot
-                                (1.130), where the transistor loop misses its DC map
-core_spread                     471 mV at ff_hot, 305 mV at tt, 95 mV at ss_cold
+                                core, nine of period 2 and one of period 4
+startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (2.8 and 0.7 mV)
+model_lyapunov                  met at ss_cold (0.009), missed at tt (0.432) and ff_hot
+                                (0.645), where the transistor loop misses its DC map
+core_spread                     475 mV at ff_hot, 317 mV at tt, 99 mV at ss_cold
 map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
-loop residual                   56.9 mV rms at tt against a budget of 10 mV
+loop residual                   58.4 mV rms at tt against a budget of 10 mV
+loop bench CPU time             268 to 337 s a corner against 5 minutes, with the same
+                                Newton iterations as the earlier 242 to 270 s
 model design check              the model with tables shifted by 5 mV gives 0.276 nat/cycle
                                 at tt and short periods at ss_cold and ff_hot
-min_entropy (stretch)           0.876 bit/bit at tt, below 0.9
+min_entropy (stretch)           0.906 bit/bit at tt, 0 at ss_cold and 0.461 at ff_hot
 =============================== ===========================================================
 
 The cause that the rows share is the map cell. Its chaotic windows are
@@ -307,6 +313,6 @@ narrow, none exists at ss_cold, and the loop leaves them when the drawn
 core's wiring, the cell's input capacitance and the junction of M3's
 isolated p-well load the hold and output nodes (failure notes, sections 10
 and 12 to 14). On the extracted core the falling branch cannot settle at its
-steepest point on about 100 fF, and R1, which keeps M1's current within what
+steepest point on about 95 fF, and R1, which keeps M1's current within what
 M2 and the limiter supply, bounds the branch's transconductance. The
 output's capacitance would have to fall to about 50 fF. No row above has been declared out of reach.

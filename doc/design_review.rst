@@ -147,7 +147,9 @@ withdrawn.
      - The map is taken from a DC sweep before the transient, and the map
        copy and its ladder leave the transient. The ladder's select tree uses
        single NMOS switches in place of full switches with dummies, which
-       brings the bench to 242 to 270 s (failure notes, section 9).
+       brought the bench to 242 to 270 s (failure notes, section 9). Later
+       runs with the same Newton iterations took 268 to 337 s, because the
+       machine's time per iteration varies, so the budget stays listed.
      - Loop bench CPU time in the README.
    * - C5
      - The loop misses its DC map by 25 mV rms at tt, because hold1 floats

@@ -383,7 +383,30 @@ onto the 340 fF decoupling capacitor. At tt the exponent went from 0.347 to
 0.344 nat/cycle and the spread from 172.9 to 173.2 mV (same bench before the
 change). At ff_hot, against the clean-clone CI run on 31db629, the exponent
 went from -0.285 to -0.290 nat/cycle and the ones from 80 to 85. The loop
-bench now meets its 5 minute budget at every corner.
+bench then met its 5 minute budget at every corner.
+
+The same command was run again on b977dba, where only the size of the M3
+junction had changed (section 13), in two series, each run alone on an
+otherwise idle machine. The following table gives the CPU time and the Newton
+iterations that the bench's ngspice log prints.
+
+=========== ============ ============ ============ ==============
+Corner      2d1c341 (s)  First (s)    Second (s)   Iterations
+                                                   (thousands)
+=========== ============ ============ ============ ==============
+tt          270          310          337          384 (380)
+ss_cold     251          303          320          373 (375)
+ff_hot      242          326          268          394 (395)
+=========== ============ ============ ============ ==============
+
+The iterations in parentheses are those of the loop bench in the clean-clone
+CI run on 14f9da4, which has the same circuit as 2d1c341. The work of the
+bench did not change, but its CPU time per Newton iteration varied by up to
+35 % from run to run, and a short reference deck (the stopped power deck of
+section 8, on 84d12a7) took 7.0 to 12.1 s of user time at four moments of the
+same session. The budget
+is met only at the machine's faster moments, so it stands in the pending file
+again.
 
 10. One select code at every corner
 ===================================
@@ -737,7 +760,11 @@ p-well of the junction              Corner Exponent Ones   Spread   Residual
 =================================== ====== ======== ====== ======== ==========
 
 At ff_hot the exponent returns with the drawn size. At tt every size leaves
-the loop in its two-point orbit with every bit a one.
+the loop in its two-point orbit with every bit a one. The drawn core's LVS
+schematic, with no wiring inside the core and the junction at the drawn size,
+gives 0.126 nat/cycle, 300 ones, 207 mV and a residual of 27.8 mV rms at tt
+(``signoff sim signoff/texalo.toml loop --corner tt --schematic``), so there
+too the junction still costs the loop its chaos.
 
 14. Settling of the steep branch
 ================================

@@ -183,28 +183,29 @@ orbit.
 In the models configuration the transistor loop runs on the extracted
 chaos_core, with the junctions of M3's isolated p-wells added by the bench.
 The following table gives the figures that change, from the clean-clone CI
-run (``bash .ci/run`` on commit 2d1c341). The DC tables still come from the
+run (``bash .ci/run`` on commit b977dba). The DC tables still come from the
 schematic map cell, and the model's exponents moved only with the ladder's
 new select tree. The hold noise deck carries the junctions as well, which
-lowers its sigma.
+lowers its sigma. The junctions are sized to the drawn p-well (18 to 21 fF).
 
 =========================== ======== ======== ========
 Figure                      tt       ss_cold  ff_hot
 =========================== ======== ======== ========
 lyapunov                    0.675    -0.061   0.840
-lyapunov_transistor         0.344    -0.052   -0.290
-lyapunov_transistor_sem     0.000    0.000    0.135
-lyapunov_error              0.331    0.009    1.130
-min_entropy                 0.876    0        0.463
-noise_sigma_mv              0.613    0.461    0.641
+lyapunov_transistor         0.242    -0.052   0.195
+lyapunov_transistor_sem     0.000    0.000    0.127
+lyapunov_error              0.432    0.009    0.645
+min_entropy                 0.906    0        0.461
+noise_sigma_mv              0.620    0.467    0.652
 offset_lyapunov_min         0.276    -0.081   -0.016
 offset_periodic             0        1        1
 =========================== ======== ======== ========
 
 On the extracted core the loop settles into a two-point orbit at tt, whose
-DC slopes give 0.344 nat/cycle although the orbit is periodic, and at ff_hot
-it keeps its spread but visits the map where its slopes are gentle (failure
-notes, sections 12 to 14). So the agreement row misses by more there. The
+DC slopes give 0.242 nat/cycle although the orbit is periodic, and at ff_hot
+it keeps its spread but its exponent lies 0.645 nat/cycle below the model's
+(failure notes, sections 12 to 14). So the agreement row misses by more
+there. The
 model is not changed to follow the transistors, because its tables must be
 the DC sweep.
 

@@ -275,20 +275,21 @@ iterate, so the shorter step starts at kilovolts and the NaN from MS4P stays in
 every later attempt. The node named in the log is only the first node of the
 circuit.
 
-Three further runs check this. With the forced time points the same seed 5
-deck runs its 50 cycles, and no iterate passes 5.8 V (in the generator's
-inverters). On the extracted core the period deck was run without the forced
-time points with the instrumented model, for mismatch seeds 1 to 6 at tt and
-at ff_hot. None stopped, the largest iterate was 11.8 V on the slicer's strobe
-buffer, and the NOR latch never passed 5 V. With the kit's model and no forced
+Further runs check this. With the forced time points the same seed 5 deck
+runs its 50 cycles, and no iterate passes 5.8 V (in the generator's
+inverters). On the extracted core of 14f9da4 the period deck was run without
+the forced time points with the instrumented model, for mismatch seeds 1 to 6
+at tt and at ff_hot. None stopped, the largest iterate was 11.8 V on the
+slicer's strobe buffer, and the NOR latch never passed 5 V. With the kit's model and no forced
 time points, the period deck ran 16 seeds at tt and 12 at ff_hot with a 1 ns
 step limit and 8 seeds at each of these corners with a 2 ns limit, and the
-power deck ran 200 cycles at tt, all without a stop.
+power deck ran 200 cycles at tt, all on 14f9da4 and all without a stop.
 
 Fix: the forced time points stay in stimulus.spice, because they remove the
 long step across the reset that starts the failure, on the schematic and on
-the drawn core alike. They cost 18 % of the period deck's CPU time (134.6
-against 113.9 s user time for seed 1 at tt, both runs side by side).
+the drawn core alike. They cost 18 % of the period deck's CPU time on
+14f9da4 (134.6 against 113.9 s user time for seed 1 at tt, both runs side by
+side).
 
 9. Loop bench cost
 ==================

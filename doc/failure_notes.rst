@@ -280,10 +280,11 @@ runs its 50 cycles, and no iterate passes 5.8 V (in the generator's
 inverters). On the extracted core of 14f9da4 the period deck was run without
 the forced time points with the instrumented model, for mismatch seeds 1 to 6
 at tt and at ff_hot. None stopped, the largest iterate was 11.8 V on the
-slicer's strobe buffer, and the NOR latch never passed 5 V. With the kit's model and no forced
-time points, the period deck ran 16 seeds at tt and 12 at ff_hot with a 1 ns
-step limit and 8 seeds at each of these corners with a 2 ns limit, and the
-power deck ran 200 cycles at tt, all on 14f9da4 and all without a stop.
+slicer's strobe buffer, and the NOR latch never passed 5 V. With the kit's
+model and no forced time points, the period deck ran 16 seeds at tt and 12 at
+ff_hot with a 1 ns step limit and 8 seeds at each of these corners with a 2 ns
+limit, and the power deck ran 200 cycles at tt, all on 14f9da4 and all
+without a stop.
 
 Fix: the forced time points stay in stimulus.spice, because they remove the
 long step across the reset that starts the failure, on the schematic and on
@@ -405,9 +406,8 @@ CI run on 14f9da4, which has the same circuit as 2d1c341. The work of the
 bench did not change, but its CPU time per Newton iteration varied by up to
 35 % from run to run, and a short reference deck (the stopped power deck of
 section 8, on 84d12a7) took 7.0 to 12.1 s of user time at four moments of the
-same session. The budget
-is met only at the machine's faster moments, so it stands in the pending file
-again.
+same session. The budget is met only at the machine's faster moments, so it
+stands in the pending file again.
 
 10. One select code at every corner
 ===================================
@@ -744,8 +744,8 @@ and its junction about 25 % too large. The benches now size it at 4.8 by
 The following table gives the loop bench on the extracted core
 (``signoff sim signoff/texalo.toml loop --corner C`` on a copy of the project
 with each size) next to a smaller p-well of 2.5 by 3.0 um (isolbox 4.6 by
-5.1 um, 8.2 to 9.6 fF), which was not drawn. The first row is the CI run on
-2d1c341.
+5.1 um, 8.2 to 9.6 fF), which was not drawn. The first two rows are the CI
+run on 2d1c341, and the drawn-size rows equal the CI run on b977dba.
 
 =================================== ====== ======== ====== ======== ==========
 p-well of the junction              Corner Exponent Ones   Spread   Residual

@@ -279,7 +279,9 @@ proc prow {tag x0 ytop devs} {
 }
 
 # NMOS in an isolated p-well: kit device with its guard ring as the body tap,
-# an NWell ring over nBuLay around it, tied to vdd
+# an NWell ring over nBuLay around it, tied to vdd. The well's junction is not
+# extracted; python/texalo/junctions.py sizes it to this well and this ring
+# width, so change both together.
 proc iso {tag name w l d g s body x ybot} {
     set yc [expr {$ybot + $w / 2.0}]
     set where [place sg13_lv_nmos ${tag}_$name $x $yc "" w $w l $l nf 1 guard 1 \

@@ -63,13 +63,24 @@ layout: layout/chaos_core.tcl layout/rhigh_marks.py
 
 # Exit 1 is a gate that ran and failed, which passes only while it is listed
 # in signoff/pending. Exit 2 is a gate that could not run, and exit 3 one in
-# which no code passes even at tt.
+# which no code passes even at tt. The loaded step runs the map loop with its
+# switches, slicer and phases, so it needs their netlists too.
 .PHONY: gate
-gate: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
+gate: build/netlist/map_cell.spice build/netlist/vb_ladder.spice build/netlist/tgate.spice \
+    build/netlist/comparator.spice build/netlist/nonoverlap.spice
 	@PYTHONPATH=python python3 -m texalo.mapgate --out build/gate; status=$$?; \
 	if [ $$status -eq 1 ] && grep -q '^map_gate_corners ' signoff/pending; then \
 	  echo "map gate: listed miss (map_gate_corners in signoff/pending)"; \
 	else exit $$status; fi
+
+# ------------------------------------------------------------------------------
+# Default code's DC map over process, supply and temperature, outside CI
+# ------------------------------------------------------------------------------
+
+# The plot needs matplotlib; without it the table alone is written.
+.PHONY: shmoo
+shmoo: build/netlist/map_cell.spice build/netlist/vb_ladder.spice
+	PYTHONPATH=python python3 -m texalo.shmoo --out build/shmoo
 
 # ------------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI

@@ -7,20 +7,22 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from texalo import loop                              # noqa: E402
 from texalo.holdcaps import placeholders             # noqa: E402
 from texalo.junctions import netlist_with_junctions  # noqa: E402
-from texalo.lyapunov import estimate                 # noqa: E402
+from texalo.lyapunov import estimate, pair_residuals  # noqa: E402
 from texalo.maptable import MapTable                 # noqa: E402
 from texalo.records import DataError, Record         # noqa: E402
 from texalo.spicerun import run_deck                 # noqa: E402
 
 WARMUP     = 20
 CYCLES     = 300
-PAIR_CHECK = 0.150      # the loop misses the DC map by up to 90 mV at tt
+PAIR_CHECK = 0.030      # V, three times the loop's 10 mV rms budget
 
 
 def show(name, value):
@@ -31,14 +33,23 @@ def figures(folder, vdd):
     table = MapTable.load(folder / "map.dat", "v(map_out)")
     record = Record(folder / "loop.dat")
     hold1, hold2, bit = loop.samples(record, WARMUP, CYCLES)
-    result = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
     show("bad_bits", loop.bad_bits(hold1[:-1], bit, vdd))
     show("ones", int((bit > vdd / 2).sum()))
     show("spread_mv", 1e3 * loop.spread(hold2))
+    show("decision_margin_ns", 1e9 * loop.decision_margin(record, WARMUP, CYCLES, vdd))
+
+    # A loop that misses its DC map gets no exponent, so the lyapunov row stays open
+    try:
+        result = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
+    except DataError as error:
+        residual = np.concatenate(pair_residuals(hold1[:CYCLES + 1], hold2[:CYCLES], table, table))
+        show("residual_rms_mv", 1e3 * float(np.sqrt(np.mean(residual**2))))
+        show("residual_max_mv", 1e3 * float(np.max(np.abs(residual))))
+        print(f"lyapunov: refused: {error}", file=sys.stderr)
+        return
     for name in ("lyapunov", "lyapunov_sem", "residual_rms_mv", "residual_max_mv",
                  "residual_bin_worst_mv"):
         show(name, getattr(result, name))
-    show("decision_margin_ns", 1e9 * loop.decision_margin(record, WARMUP, CYCLES, vdd))
 
 
 def main():

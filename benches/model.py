@@ -29,7 +29,7 @@ from texalo.spicerun import run_deck                       # noqa: E402
 WARMUP          = 20
 CYCLES          = 300           # transistor loop, as the loop bench
 MODEL_CYCLES    = 100_000
-PAIR_CHECK      = 0.150         # V, transistor loop against its DC map
+PAIR_CHECK      = 0.030         # V, transistor loop against its DC map
 MODEL_MATCH     = 1e-9          # V, noiseless model against its own table
 NOISE_MATCH     = 8.0           # sigmas, noisy model against its table
 OFFSET          = 0.005         # V, design check shift of the map output
@@ -157,17 +157,22 @@ def main():
 
         run_deck(ROOT / "benches/loop.sp", folder, values)
         hold1, hold2, _ = loop.samples(Record(folder / "loop.dat"), WARMUP, CYCLES)
-        transistor = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
         entropy = min_entropy(bits)
     except (DataError, OSError) as error:
         sys.exit(f"model.py: {error}")
 
     show("lyapunov", quiet.lyapunov)
     show("lyapunov_noisy", noisy.lyapunov)
-    show("lyapunov_transistor", transistor.lyapunov)
-    show("lyapunov_transistor_sem", transistor.lyapunov_sem)
-    show("lyapunov_error", abs(quiet.lyapunov - transistor.lyapunov))
-    show("lyapunov_noisy_error", abs(noisy.lyapunov - transistor.lyapunov))
+
+    # A loop that misses its DC map gets no exponent, so the agreement row stays open
+    try:
+        transistor = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
+        show("lyapunov_transistor", transistor.lyapunov)
+        show("lyapunov_transistor_sem", transistor.lyapunov_sem)
+        show("lyapunov_error", abs(quiet.lyapunov - transistor.lyapunov))
+        show("lyapunov_noisy_error", abs(noisy.lyapunov - transistor.lyapunov))
+    except DataError as error:
+        print(f"model.py: transistor exponent refused: {error}", file=sys.stderr)
     show("min_entropy", entropy)
     show("ones_share", float(bits.mean()))
     show("noise_sigma_mv", 1e3 * sigma)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +12,10 @@ import pytest
 from texalo import mapgate
 from texalo.mapgate import iterate, judge, vertex
 from texalo.maptable import MapTable
+from texalo.mapstep import StepFigures
 from texalo.records import DataError
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD  = 1.2
 GRID = np.round(np.linspace(0.0, VDD, 121), 2)      # 10 mV steps, exact at every breakpoint
 
@@ -283,3 +286,132 @@ def test_default_code_agrees_with_bench_select_pins():
             tied[int(fields[0][-1])] = "vdd" in pins
     assert sorted(tied) == [0, 1, 2]
     assert sum(tied[bit] << bit for bit in tied) == mapgate.DEFAULT_CODE
+
+
+# ------------------------------------------------------------------------------
+# Falling branch's width and follower drop
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("points, knee, width, drop", [
+    # slope -1/3 down to 0.3 V, then -3 to the vertex at 0.6 V
+    ([(0.0, 1.1), (0.3, 1.0), (0.6, 0.1), (1.2, 1.18)], 0.3, 0.3, 0.5),
+    # slope -1.8 from the first input, so the whole branch counts
+    ([(0.0, 1.18), (0.6, 0.1), (1.2, 1.18)], 0.0, 0.6, 0.5),
+    # a steep step near 0 V comes first and sets the knee
+    ([(0.0, 1.15), (0.05, 1.08), (0.3, 1.0), (0.6, 0.2), (1.2, 1.1)], 0.0, 0.6, 0.4),
+    # slope -0.25, then -1.2 from 0.2 V and -1.6 to the vertex
+    ([(0.0, 0.9), (0.2, 0.85), (0.45, 0.55), (0.7, 0.15), (1.2, 0.9)], 0.2, 0.5, 0.55),
+])
+def test_width_and_drop_of_known_tables(points, knee, width, drop):
+    result = judge(table(*points), 0, VDD, "ff_hot", 3.0e-6)
+    assert result.knee == pytest.approx(knee, abs=1e-9)
+    assert result.width == pytest.approx(width, abs=1e-9)
+    assert result.drop == pytest.approx(drop, abs=1e-9)
+    assert result.width - result.drop == pytest.approx(width - drop, abs=1e-9)
+
+
+def test_no_steep_branch_prints_no_width():
+    result = judge(table((0.0, 0.6), (0.6, 0.3), (1.2, 0.6)), 0, VDD, "tt", 3.0e-6)
+    assert math.isnan(result.knee) and math.isnan(result.width)
+    assert result.drop == pytest.approx(0.3)
+    assert "w none d 0.300 w-d none V" in mapgate.describe("tt", result)
+
+
+def test_describe_prints_width_and_both_verdicts():
+    line = mapgate.describe("tt", judge(CHAOS, 3, VDD, "tt", 3.0e-6))
+    assert "w 0.600 d 0.500 w-d +0.100 V" in line
+    assert "gate pass  spec pass" in line
+
+
+# ------------------------------------------------------------------------------
+# Specification's verdict beside the gate's
+# ------------------------------------------------------------------------------
+
+def spec_case(**change):
+    values = dict(code=3, lyapunov=0.2, spread=0.45, periodic=0, entry=1, bit_share=0.15,
+                  band_margin=0.0, vertex=0.6, vertex_output=0.1, top=1.0,
+                  limiter_peak=3e-6, passed=False)
+    values.update(change)
+    return mapgate.CodeResult(**values)
+
+
+def test_spec_passes_where_the_gate_fails():
+    assert spec_case().spec_passed
+
+
+@pytest.mark.parametrize("change", [
+    {"lyapunov": 0.049}, {"spread": 0.399}, {"bit_share": 0.099}, {"periodic": 1},
+])
+def test_spec_misses_each_limit_alone(change):
+    assert not spec_case(**change).spec_passed
+
+
+def test_spec_limits_agree_with_the_specification():
+    limits = tomllib.loads((ROOT / "signoff/texalo.limits.toml").read_text())
+    rows = {row["name"]: row for row in limits["spec"]}
+    assert rows["lyapunov"]["min"] == mapgate.SPEC_LYAPUNOV
+    assert rows["spread"]["min"] == pytest.approx(1e3 * mapgate.SPEC_SPREAD)
+
+
+def test_shifted_table_moves_outputs_only():
+    up = mapgate.shifted(CHAOS, 0.005)
+    assert up.inputs == pytest.approx(CHAOS.inputs)
+    assert up.outputs == pytest.approx(CHAOS.outputs + 0.005)
+    assert mapgate.shifted(CHAOS, -0.005).outputs == pytest.approx(CHAOS.outputs - 0.005)
+
+
+def test_extra_points_follow_the_locked_corners(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n'
+                                          'vdd = 1.2\ntemp = 27\n')
+    points = mapgate.points(tmp_path, Path("limits.toml"))
+    assert [point["name"] for point in points] == ["tt", "ff_low_hot", "tt_hot"]
+    assert points[1] == {"name": "ff_low_hot", "process": "ff", "vdd": 1.08, "temp": 85,
+                         "res": "bcs", "cap": "bcs"}
+    header = mapgate.corner_header(points[2])
+    assert "mos_tt" in header and "res_typ" in header and ".temp 85" in header
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = 'tt'\n[[corner\n"])
+def test_points_without_corners_fail(tmp_path, text):
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(DataError, match="no corners"):
+        mapgate.points(tmp_path, Path("limits.toml"))
+
+
+# ------------------------------------------------------------------------------
+# Loaded step's verdict
+# ------------------------------------------------------------------------------
+
+def step(**change):
+    values = dict(residual_rms_mv=6.0, residual_worst_mv=-18.0, lyapunov=0.5, refusal="",
+                  spread=0.6, bit_share=0.3, period=0, supply_ua=9.0, junction=True)
+    values.update(change)
+    return StepFigures(**values)
+
+
+def test_loaded_step_passes():
+    assert mapgate.judge_step(step()) == []
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"residual_rms_mv": 10.1}, "residual 10.1 mV rms"),
+    ({"lyapunov": 0.29}, "lyapunov 0.290"),
+    ({"lyapunov": math.nan, "refusal": "cycle 3: map II residual 41.000 mV exceeds"},
+     "no exponent"),
+    ({"spread": 0.49}, "spread 490 mV"),
+    ({"bit_share": 0.19}, "bits 0.19"),
+    ({"period": 2}, "period 2"),
+    ({"residual_rms_mv": math.nan}, "residual nan"),
+])
+def test_loaded_step_misses_each_condition_alone(change, reason):
+    reasons = mapgate.judge_step(step(**change))
+    assert len(reasons) == 1 and reasons[0].startswith(reason)
+
+
+def test_verdict_needs_the_loaded_step_at_every_point():
+    passing = {"tt": {3, 4}, "ff_hot": {2, 3}}
+    assert mapgate.verdict(passing, ALL_PASS, default=3, steps={"tt": True, "ff_hot": True})[0]
+    for steps in ({"tt": True, "ff_hot": False}, {"tt": False, "ff_hot": True}, {"tt": True}):
+        passed, lines = mapgate.verdict(passing, ALL_PASS, default=3, steps=steps)
+        assert not passed
+        assert lines[-1] == "map gate: fail"

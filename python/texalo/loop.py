@@ -29,12 +29,15 @@ def cycle_start(cycle):
     return CLOCK_DELAY + cycle * PERIOD
 
 
-def samples(record, first, count):
-    """hold1(n) for count + 1 cycles, hold2(n) and bit(n) for count cycles from cycle first."""
+def samples(record, first, count, hold1=HOLD1, hold2=HOLD2, bit=BIT):
+    """hold1(n) for count + 1 cycles, hold2(n) and bit(n) for count cycles from cycle first.
+
+    The column names default to those of the whole-circuit benches.
+    """
     start = cycle_start(first)
-    hold1 = hold_samples(record, HOLD1, count + 1, start, PERIOD, HOLD1_OFFSET)
-    hold2 = hold_samples(record, HOLD2, count, start, PERIOD, HOLD2_OFFSET)
-    bit = hold_samples(record, BIT, count, start, PERIOD, BIT_OFFSET)
+    hold1 = hold_samples(record, hold1, count + 1, start, PERIOD, HOLD1_OFFSET)
+    hold2 = hold_samples(record, hold2, count, start, PERIOD, HOLD2_OFFSET)
+    bit = hold_samples(record, bit, count, start, PERIOD, BIT_OFFSET)
     return hold1, hold2, bit
 
 

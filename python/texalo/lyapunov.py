@@ -36,13 +36,7 @@ def estimate(hold_one, hold_two, map_one, map_two, cycles, tolerance):
     sample longer and its last sample closes the pair check of cycle N-1. The
     first cycles cycles are used and tolerance is in volts.
     """
-    h1 = np.asarray(hold_one, dtype=float)
-    h2 = np.asarray(hold_two, dtype=float)
-    if h1.ndim != 1 or h2.ndim != 1 or len(h1) != len(h2) + 1:
-        raise DataError(f"hold1 needs exactly one sample more than hold2 "
-                        f"(got {len(h1)} and {len(h2)})")
-    if not (np.all(np.isfinite(h1)) and np.all(np.isfinite(h2))):
-        raise DataError("record holds NaN or infinite samples")
+    h1, h2 = checked_pairs(hold_one, hold_two)
     if cycles < 2 * BLOCKS:
         raise DataError(f"{cycles} cycles asked for, at least {2 * BLOCKS} needed")
     if len(h2) < cycles:
@@ -51,8 +45,7 @@ def estimate(hold_one, hold_two, map_one, map_two, cycles, tolerance):
     h2 = h2[:cycles]
 
     # Pair check
-    residual_one = h2 - map_one.value(h1[:-1])
-    residual_two = h1[1:] - map_two.value(h2)
+    residual_one, residual_two = pair_residuals(h1, h2, map_one, map_two)
     residuals = np.concatenate([residual_one, residual_two])
     worst = int(np.argmax(np.abs(residuals)))
     if abs(residuals[worst]) > tolerance:
@@ -82,6 +75,23 @@ def estimate(hold_one, hold_two, map_one, map_two, cycles, tolerance):
                                             worst_bin(h2, residual_two))) * 1e3,
         cycles=cycles,
     )
+
+
+def checked_pairs(hold_one, hold_two):
+    h1 = np.asarray(hold_one, dtype=float)
+    h2 = np.asarray(hold_two, dtype=float)
+    if h1.ndim != 1 or h2.ndim != 1 or len(h1) != len(h2) + 1:
+        raise DataError(f"hold1 needs exactly one sample more than hold2 "
+                        f"(got {len(h1)} and {len(h2)})")
+    if not (np.all(np.isfinite(h1)) and np.all(np.isfinite(h2))):
+        raise DataError("record holds NaN or infinite samples")
+    return h1, h2
+
+
+def pair_residuals(hold_one, hold_two, map_one, map_two):
+    """h2(n) less f_I(h1(n)), and h1(n+1) less f_II(h2(n)), over every sample given."""
+    h1, h2 = checked_pairs(hold_one, hold_two)
+    return h2 - map_one.value(h1[:-1]), h1[1:] - map_two.value(h2)
 
 
 def worst_bin(inputs, residuals):

@@ -3,19 +3,21 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
-import shutil
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from texalo import mapstep
 from texalo.maptable import MapTable
 from texalo.period import smallest_period
 from texalo.records import DataError, column_index, read_wrdata
-from texalo.spicerun import run_deck
+from texalo.spicerun import corner_header, simulate
 
 # ------------------------------------------------------------------------------
 # Gate conditions
@@ -35,7 +37,22 @@ CODES           = 8
 DEFAULT_CODE    = 3         # the benches' select pins must agree
 MISMATCH_SEEDS  = tuple(range(1, 11))
 MIN_MISMATCH    = 9         # samples of ten that pass at tt
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+KNEE_SLOPE      = -1.0      # falling branch's knee, printed only
+TABLE_SHIFT     = 0.005     # V, both ways on the default code's table
+MAX_STEP_RMS    = 0.010     # V, loaded step against its DC map
+JOBS            = min(5, os.cpu_count() or 1)
+
+# Rows of the specification: lyapunov and spread in signoff/texalo.limits.toml,
+# and the function row's minority of 30 in 300 bits
+SPEC_LYAPUNOV   = 0.05      # nat/cycle
+SPEC_SPREAD     = 0.400     # V
+SPEC_BIT_SHARE  = 0.10
+
+# Gate points beside the locked corners
+EXTRA_POINTS = (
+    {"name": "ff_low_hot", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
+    {"name": "tt_hot",     "process": "tt", "vdd": 1.20, "temp": 85},
+)
 
 
 @dataclass
@@ -52,6 +69,22 @@ class CodeResult:
     top:            float
     limiter_peak:   float
     passed:         bool
+    knee:           float = math.nan
+
+    @property
+    def width(self):
+        """Falling branch's input width, vertex less knee."""
+        return self.vertex - self.knee
+
+    @property
+    def drop(self):
+        """Follower drop at the vertex."""
+        return self.vertex - self.vertex_output
+
+    @property
+    def spec_passed(self):
+        return (self.lyapunov >= SPEC_LYAPUNOV and self.spread >= SPEC_SPREAD
+                and self.bit_share >= SPEC_BIT_SHARE and self.periodic == 0)
 
 
 def iterate(table, starts, cycles):
@@ -73,6 +106,12 @@ def vertex(table):
         if y[index] <= y[index - 5:index + 6].min() and y[index] < y[0] - 0.1:
             return x[index]
     raise DataError(f"{table.name}: no vertex found")
+
+
+def knee(table, c):
+    """First input below the vertex c from which the DC slope is KNEE_SLOPE or steeper, else nan."""
+    below = np.nonzero((table.inputs[1:] <= c) & (table.slopes <= KNEE_SLOPE))[0]
+    return float(table.inputs[below[0]]) if len(below) else math.nan
 
 
 def judge(table, code, vdd, corner, limiter_peak):
@@ -110,19 +149,28 @@ def judge(table, code, vdd, corner, limiter_peak):
               and periodic == 0 and entry <= ENTRY_CYCLES and bit_share >= MIN_BIT_SHARE
               and (corner != "tt" or limiter_peak <= MAX_LIMITER_TT))
     return CodeResult(code, lyapunov, spread, periodic, entry, bit_share, band_margin,
-                      c, low, top, limiter_peak, passed)
+                      c, low, top, limiter_peak, passed, knee(table, c))
 
 
-def verdict(passing, mismatch, default=DEFAULT_CODE):
-    """Default code at every corner, a neighbour at every corner, and the mismatch samples."""
+def verdict(passing, mismatch, default=DEFAULT_CODE, steps=None):
+    """Default code and a neighbour at every point, the mismatch samples, and the loaded step.
+
+    steps, where given, maps each point to its loaded step's verdict, and a
+    point without one fails. Without steps the DC part alone is judged.
+    """
     lines, passed = [], True
     for corner, codes in passing.items():
         neighbours = sorted(code for code in (default - 1, default + 1)
                             if 0 <= code < CODES and code in codes)
         ok = default in codes and bool(neighbours)
         passed &= ok
-        lines.append(f"{corner:8s} default code {default} {'pass' if default in codes else 'fail'}, "
+        lines.append(f"{corner:10s} default code {default} {'pass' if default in codes else 'fail'}, "
                      f"neighbours passing: {' '.join(map(str, neighbours)) or 'none'}")
+    if steps is not None:
+        for corner in passing:
+            ok = steps.get(corner) is True
+            passed &= ok
+            lines.append(f"{corner:10s} loaded step {'pass' if ok else 'fail'}")
     good = sum(mismatch)
     passed &= len(mismatch) == len(MISMATCH_SEEDS) and good >= MIN_MISMATCH
     lines.append(f"mismatch at tt: default code {default} passes {good} of {len(mismatch)} samples "
@@ -133,43 +181,64 @@ def verdict(passing, mismatch, default=DEFAULT_CODE):
 
 def describe(corner, r):
     aim = "" if r.lyapunov >= AIM_LYAPUNOV else "  below aim"
-    return (f"{corner:8s} code {r.code}  lyapunov {r.lyapunov:6.3f}  "
+    width = "none" if math.isnan(r.knee) else f"{r.width:.3f}"
+    margin = "none" if math.isnan(r.knee) else f"{r.width - r.drop:+.3f}"
+    return (f"{corner:10s} code {r.code}  lyapunov {r.lyapunov:6.3f}  "
             f"spread {1e3 * r.spread:5.0f} mV  periodic {r.periodic:2d}  "
             f"entry {r.entry:3d}  bits {r.bit_share:4.2f}  "
             f"band {1e3 * r.band_margin:+5.0f} mV  "
             f"vertex {r.vertex:.3f}/{r.vertex_output:.3f} V  top {r.top:.3f} V  "
-            f"limiter {1e6 * r.limiter_peak:4.2f} uA  {'pass' if r.passed else 'fail'}{aim}")
+            f"limiter {1e6 * r.limiter_peak:4.2f} uA  "
+            f"w {width} d {r.drop:.3f} w-d {margin} V  "
+            f"gate {'pass' if r.passed else 'fail'}  spec {'pass' if r.spec_passed else 'fail'}{aim}")
+
+
+def shifted(table, shift):
+    return MapTable(table.inputs, table.outputs + shift, name=f"{table.name} {1e3 * shift:+.0f} mV")
+
+
+def judge_step(figures):
+    """Reasons why a loaded step fails the gate, none where it passes."""
+    f = figures
+    reasons = []
+    if not f.residual_rms_mv <= 1e3 * MAX_STEP_RMS:
+        reasons.append(f"residual {f.residual_rms_mv:.1f} mV rms")
+    if f.refusal:
+        reasons.append(f"no exponent ({f.refusal})")
+    elif not f.lyapunov >= MIN_LYAPUNOV:
+        reasons.append(f"lyapunov {f.lyapunov:.3f}")
+    if not f.spread >= MIN_SPREAD:
+        reasons.append(f"spread {1e3 * f.spread:.0f} mV")
+    if not f.bit_share >= MIN_BIT_SHARE:
+        reasons.append(f"bits {f.bit_share:.2f}")
+    if f.period:
+        reasons.append(f"period {f.period}")
+    return reasons
+
+
+def describe_step(corner, f, reasons):
+    lyapunov = "refused" if f.refusal else f"{f.lyapunov:6.3f}"
+    return (f"{corner:10s} loaded step  residual {f.residual_rms_mv:5.1f} mV rms "
+            f"{f.residual_worst_mv:+6.1f} mV worst  lyapunov {lyapunov}  "
+            f"spread {1e3 * f.spread:4.0f} mV  bits {f.bit_share:4.2f}  "
+            f"period {f.period or 'none'}  supply {f.supply_ua:5.2f} uA  "
+            f"junction {'isolbox' if f.junction else 'none'}  "
+            f"{'pass' if not reasons else 'fail (' + ', '.join(reasons) + ')'}")
+
+
+def step_line(root, corner, folder):
+    """Loaded step of one point; its verdict and printed line."""
+    try:
+        figures = mapstep.loaded_step(root, corner, folder)
+    except DataError as error:
+        return False, f"{corner['name']:10s} loaded step  fail ({error})"
+    reasons = judge_step(figures)
+    return not reasons, describe_step(corner["name"], figures, reasons)
 
 
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-
-def corner_header(corner, seed=None):
-    kinds = {"tt": "typ", "wcs": "wcs", "bcs": "bcs"}
-    suffix = "" if seed is None else "_mismatch"
-    lines = [f".lib cornerMOSlv.lib mos_{corner['process']}{suffix}",
-             f".lib cornerRES.lib res_{kinds[corner.get('res', 'tt')]}{suffix}",
-             f".lib cornerCAP.lib cap_{kinds[corner.get('cap', 'tt')]}{suffix}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return "\n".join(lines + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""])
-
-
-def simulate(root, folder, deck_name, header):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "corner.spice").write_text(header)
-    (folder / "cells.spice").write_text("".join(
-        f".include {root}/build/netlist/{cell}.spice\n" for cell in ("map_cell", "vb_ladder")))
-    values = {"ROOT": root, "SIGNOFF_HEADER": (folder / "corner.spice").resolve(),
-              "SIGNOFF_NETLIST": (folder / "cells.spice").resolve()}
-    try:
-        run_deck(root / "benches" / deck_name, folder, values,
-                 env=dict(os.environ, PDK="ihp-sg13g2"))
-    except DataError as error:
-        raise DataError(f"ngspice failed: {error}") from None
-
 
 def table(path, output, instance, code):
     names, data = read_wrdata(path)
@@ -206,66 +275,130 @@ def mismatch_sample(root, corner, seed, folder):
     return judge(map_table, DEFAULT_CODE, corner["vdd"], corner["name"], peak)
 
 
-def gate_corner(root, corner, folder):
-    """Judged codes of one corner given as a dict, each a CodeResult or a DataError."""
+def judged(sweeps, corner):
+    """Each code's CodeResult, or its DataError, from one point's sweeps."""
     results = []
-    for code, (table, peak) in enumerate(sweep(root, corner, folder)):
+    for code, (map_table, peak) in enumerate(sweeps):
         try:
-            results.append(judge(table, code, corner["vdd"], corner["name"], peak))
+            results.append(judge(map_table, code, corner["vdd"], corner["name"], peak))
         except DataError as error:
             results.append(error)
     return results
 
 
+def gate_corner(root, corner, folder):
+    """Judged codes of one corner given as a dict, each a CodeResult or a DataError."""
+    return judged(sweep(root, corner, folder), corner)
+
+
+def mismatch_line(root, corner, seed, folder):
+    """Verdict and printed line of one mismatch sample; a failed ngspice run is raised."""
+    try:
+        r = mismatch_sample(root, corner, seed, folder)
+    except DataError as error:
+        if "ngspice failed" in str(error):
+            raise
+        return False, f"tt seed {seed:2d} fail ({error})"
+    return r.passed, describe(f"seed {seed}", r)
+
+
+def points(root, limits):
+    """Locked corners of the limits file followed by the gate's own points."""
+    try:
+        corners = tomllib.loads((root / limits).read_text())["corner"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise DataError(f"{limits}: no corners ({error})") from None
+    return list(corners) + [dict(point) for point in EXTRA_POINTS]
+
+
+def dc_lines(root, corner, folder):
+    """Printed lines and passing codes of one point's DC sweep, shifts included."""
+    lines, passing = [], set()
+    name = corner["name"]
+    sweeps = sweep(root, corner, folder)
+    for code, r in enumerate(judged(sweeps, corner)):
+        if isinstance(r, DataError):
+            lines.append(f"{name:10s} code {code}  fail ({r})")
+            continue
+        if r.passed:
+            passing.add(code)
+        lines.append(describe(name, r))
+    map_table, peak = sweeps[DEFAULT_CODE]
+    for shift in (TABLE_SHIFT, -TABLE_SHIFT):
+        label = f"{name} {1e3 * shift:+.0f}mV"
+        try:
+            lines.append(describe(label, judge(shifted(map_table, shift), DEFAULT_CODE,
+                                               corner["vdd"], name, peak)))
+        except DataError as error:
+            lines.append(f"{label:10s} code {DEFAULT_CODE}  fail ({error})")
+    lines.append(f"{name:10s} input capacitance (fF) at " + ", ".join(
+        f"{level:.2f} V {1e15 * value:.1f}" for level, value in input_capacitance(folder))
+        + " (each hold capacitor 25 fF)")
+    return lines, passing
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m texalo.mapgate",
-                                     description="Map gate of map_cell over codes and corners.")
+                                     description="Map gate of map_cell over codes and points.")
     parser.add_argument("--root", type=Path, default=Path.cwd())
     parser.add_argument("--limits", type=Path, default=Path("signoff/texalo.limits.toml"))
     parser.add_argument("--out", type=Path, default=Path("build/gate"))
+    parser.add_argument("--step", metavar="POINT",
+                        help="run the loaded step alone at this point")
     args = parser.parse_args(argv)
-
-    corners = tomllib.loads((args.root / args.limits).read_text())["corner"]
     root = args.root.resolve()
-    lines, passing, mismatch = [], {}, []
+    out = args.out.resolve()
+
     try:
-        for corner in corners:
-            passing[corner["name"]] = set()
-            for code, r in enumerate(gate_corner(root, corner, args.out / corner["name"])):
-                if isinstance(r, DataError):
-                    lines.append(f"{corner['name']:8s} code {code}  fail ({r})")
-                    continue
-                if r.passed:
-                    passing[corner["name"]].add(code)
-                lines.append(describe(corner["name"], r))
-            lines.append(f"{corner['name']:8s} input capacitance (fF) at " + ", ".join(
-                f"{level:.2f} V {1e15 * value:.1f}"
-                for level, value in input_capacitance(args.out / corner["name"]))
-                + " (each hold capacitor 25 fF)")
-        typical = next(corner for corner in corners if corner["name"] == "tt")
-        for seed in MISMATCH_SEEDS:
-            try:
-                r = mismatch_sample(root, typical, seed, args.out / f"tt_sample_{seed}")
-            except DataError as error:
-                if "ngspice failed" in str(error):
-                    raise
-                lines.append(f"tt seed {seed:2d} fail ({error})")
-                mismatch.append(False)
-                continue
-            mismatch.append(r.passed)
-            lines.append(describe(f"seed {seed}", r))
+        corners = points(root, args.limits)
     except DataError as error:
         print(f"map gate: {error}", file=sys.stderr)
         return 2
+    names = [corner["name"] for corner in corners]
+    if args.step is not None:
+        if args.step not in names:
+            print(f"map gate: no point {args.step} (points: {' '.join(names)})", file=sys.stderr)
+            return 2
+        corner = corners[names.index(args.step)]
+        passed, line = step_line(root, corner, out / "step" / args.step)
+        print(line)
+        return 0 if passed else 1
+
+    # DC sweeps first, so that a sweep that cannot run costs no transient
+    lines, passing = [], {}
+    typical = next(corner for corner in corners if corner["name"] == "tt")
+    try:
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            for corner, (found, codes) in zip(corners, pool.map(
+                    lambda corner: dc_lines(root, corner, out / corner["name"]), corners)):
+                lines += found
+                passing[corner["name"]] = codes
+            samples = list(pool.map(lambda seed: mismatch_line(
+                root, typical, seed, out / f"tt_sample_{seed}"), MISMATCH_SEEDS))
+            mismatch = [passed for passed, _ in samples]
+            lines += [line for _, line in samples]
+
+            # The steps cannot change a verdict of exit 3, so they are left out there.
+            if passing["tt"]:
+                steps = list(pool.map(lambda corner: step_line(
+                    root, corner, out / "step" / corner["name"]), corners))
+            else:
+                steps = [(False, f"{corner['name']:10s} loaded step  not run, no code passes at tt")
+                         for corner in corners]
+    except DataError as error:
+        print(f"map gate: {error}", file=sys.stderr)
+        return 2
+    step_passed = {corner["name"]: passed for corner, (passed, _) in zip(corners, steps)}
+    lines += [line for _, line in steps]
 
     typical_codes = sorted(passing.get("tt", ()))
     common = sorted(set.intersection(*passing.values()))
     lines.append(f"codes passing at tt: {' '.join(map(str, typical_codes)) or 'none'}")
-    lines.append(f"codes passing at every corner: {' '.join(map(str, common)) or 'none'}")
-    passed, summary = verdict(passing, mismatch)
+    lines.append(f"codes passing at every point: {' '.join(map(str, common)) or 'none'}")
+    passed, summary = verdict(passing, mismatch, steps=step_passed)
     lines += summary
-    args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / "result.txt").write_text("\n".join(lines) + "\n")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "result.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if not typical_codes:
         return 3

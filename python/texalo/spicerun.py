@@ -2,12 +2,15 @@
 # spicerun.py  Deck templates and checked ngspice batch runs
 # ==============================================================================
 
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 from texalo.records import DataError
 
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 PLACEHOLDER = re.compile(r"\$([A-Z][A-Z0-9_]*)")
 
 # ngspice -b exits 0 after most of these, so the log is read as well
@@ -64,3 +67,34 @@ def run_deck(template, folder, values, simulator=("ngspice", "-b"), env=None):
     if line:
         raise DataError(f"{deck}: {line}, see {log}")
     return log
+
+
+# ------------------------------------------------------------------------------
+# Corner runs of the project's cells
+# ------------------------------------------------------------------------------
+
+def corner_header(corner, seed=None):
+    kinds = {"tt": "typ", "wcs": "wcs", "bcs": "bcs"}
+    suffix = "" if seed is None else "_mismatch"
+    lines = [f".lib cornerMOSlv.lib mos_{corner['process']}{suffix}",
+             f".lib cornerRES.lib res_{kinds[corner.get('res', 'tt')]}{suffix}",
+             f".lib cornerCAP.lib cap_{kinds[corner.get('cap', 'tt')]}{suffix}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""])
+
+
+def simulate(root, folder, deck_name, header, cells=("map_cell", "vb_ladder"), values=None):
+    """benches/deck_name run in folder on the kit's start-up file, the header and cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    (folder / "corner.spice").write_text(header)
+    (folder / "cells.spice").write_text("".join(
+        f".include {root}/build/netlist/{cell}.spice\n" for cell in cells))
+    values = {"ROOT": root, "SIGNOFF_HEADER": (folder / "corner.spice").resolve(),
+              "SIGNOFF_NETLIST": (folder / "cells.spice").resolve(), **(values or {})}
+    try:
+        return run_deck(root / "benches" / deck_name, folder, values,
+                        env=dict(os.environ, PDK="ihp-sg13g2"))
+    except DataError as error:
+        raise DataError(f"ngspice failed: {error}") from None

@@ -4,7 +4,6 @@ Drawn chaos_core alone, spread of out1
 * ==============================================================================
 
 * Rendered by benches/deck.py, which fills in the corner header and the core
-* with the junctions of M3's isolated p-wells
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 

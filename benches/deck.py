@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from texalo import loop                              # noqa: E402
 from texalo.holdcaps import placeholders             # noqa: E402
-from texalo.junctions import netlist_with_junctions  # noqa: E402
 from texalo.period import smallest_period            # noqa: E402
 from texalo.records import DataError, Record         # noqa: E402
 from texalo.spicerun import run_deck                 # noqa: E402
@@ -94,7 +93,6 @@ def main():
 
     try:
         values.update(placeholders(netlist))
-        values["SIGNOFF_NETLIST"] = netlist_with_junctions(netlist, folder)
         log = run_deck(ROOT / f"benches/{bench}.sp", folder, values)
         FIGURES[bench](folder, vdd, log)
     except (DataError, OSError) as error:

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from texalo import loop                              # noqa: E402
 from texalo.holdcaps import placeholders             # noqa: E402
-from texalo.junctions import netlist_with_junctions  # noqa: E402
 from texalo.lyapunov import estimate, pair_residuals  # noqa: E402
 from texalo.maptable import MapTable                 # noqa: E402
 from texalo.records import DataError, Record         # noqa: E402
@@ -65,7 +64,6 @@ def main():
     # Map first, so that a map that fails costs no transient
     try:
         values.update(placeholders(values["SIGNOFF_NETLIST"], latch=True))
-        values["SIGNOFF_NETLIST"] = netlist_with_junctions(values["SIGNOFF_NETLIST"], folder)
         run_deck(ROOT / "benches/loop_map.sp", folder, values)
         run_deck(ROOT / "benches/loop.sp", folder, values)
         figures(folder, vdd)

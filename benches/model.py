@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from texalo import loop                                    # noqa: E402
 from texalo.holdcaps import placeholders                   # noqa: E402
-from texalo.junctions import ISOLBOX, netlist_with_junctions  # noqa: E402
 from texalo.lyapunov import estimate                       # noqa: E402
 from texalo.mapgate import DEFAULT_CODE                    # noqa: E402
 from texalo.maptable import MapTable                       # noqa: E402
@@ -72,8 +71,7 @@ def log_values(log, key, count):
 
 def hold_noise(folder, values):
     log = run_deck(ROOT / "benches/model_noise.sp", folder, dict(
-        values, LEVELS=" ".join(map(str, NOISE_LEVELS)), FLOW=NOISE_LOW, FHIGH=NOISE_HIGH,
-        ISOLBOX=ISOLBOX))
+        values, LEVELS=" ".join(map(str, NOISE_LEVELS)), FLOW=NOISE_LOW, FHIGH=NOISE_HIGH))
     rms = [log_values(log, f"hold_noise {level}", 1)[0] for level in NOISE_LEVELS]
     if min(rms) <= 0:
         raise DataError(f"{log}: hold noise not positive")
@@ -147,7 +145,6 @@ def main():
     # Model before the transistor loop, so that a broken model costs no transient
     try:
         values.update(placeholders(values["SIGNOFF_NETLIST"], latch=True))
-        values["SIGNOFF_NETLIST"] = netlist_with_junctions(values["SIGNOFF_NETLIST"], folder)
         run_deck(ROOT / "benches/loop_map.sp", folder, values)
         table = MapTable.load(folder / "map.dat", "v(map_out)")
         noise = hold_noise(folder, values)

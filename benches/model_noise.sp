@@ -25,10 +25,6 @@ xw_out1 out1  0 cparasitic c=2f
 xw_hold hold2 0 cparasitic c=3f
 xmap2   hold2 out2 vb vdd 0 map_cell
 
-* Junctions of M3's isolated p-wells, which no netlist carries
-xj_out1 out1 vdd 0 $ISOLBOX
-xj_out2 out2 vdd 0 $ISOLBOX
-
 .control
 set wr_vecnames
 foreach level $LEVELS

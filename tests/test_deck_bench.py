@@ -61,21 +61,12 @@ def test_offset_deck_reaches_the_extracted_capacitors(tmp_path):
     assert "v(xcore.x36.1)" in text and "v(xcore.x51.1)" in text
 
 
-def test_decks_read_the_core_with_its_junctions(tmp_path):
+def test_decks_read_the_core_as_given(tmp_path):
     result, folder = run(tmp_path, "core_spread", "print('spread_mv = 412.5')")
     assert result.returncode == 0, result.stderr
     assert result.stdout == "spread_mv = 412.5\n"
-    netlist = folder / "cells_junctions.spice"
-    assert f".include {netlist}" in (folder / "core_spread.sp").read_text()
-    assert netlist.read_text().count("isolbox") == 3
-
-
-def test_core_without_map_outputs_fails_before_any_run(tmp_path):
-    bare = CORE.replace("out2", "node7")
-    result, folder = benchrun.run_bench(BENCH, tmp_path, fake_ngspice(tmp_path / "bin", "print('')"),
-                                        {"SIGNOFF_VDD": "1.2"}, arguments=["power"], netlist=bare)
-    assert result.returncode != 0 and "no net out2" in result.stderr
-    assert not (folder / "power.sp").exists()
+    text = (folder / "core_spread.sp").read_text()
+    assert "cells_junctions" not in text and "isolbox" not in text
 
 
 def test_stopped_deck_fails(tmp_path):

@@ -384,7 +384,7 @@ def test_points_without_corners_fail(tmp_path, text):
 
 def step(**change):
     values = dict(residual_rms_mv=6.0, residual_worst_mv=-18.0, lyapunov=0.5, refusal="",
-                  spread=0.6, bit_share=0.3, period=0, supply_ua=9.0, junction=True)
+                  spread=0.6, bit_share=0.3, period=0, supply_ua=9.0)
     values.update(change)
     return StepFigures(**values)
 

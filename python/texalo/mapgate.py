@@ -222,7 +222,6 @@ def describe_step(corner, f, reasons):
             f"{f.residual_worst_mv:+6.1f} mV worst  lyapunov {lyapunov}  "
             f"spread {1e3 * f.spread:4.0f} mV  bits {f.bit_share:4.2f}  "
             f"period {f.period or 'none'}  supply {f.supply_ua:5.2f} uA  "
-            f"junction {'isolbox' if f.junction else 'none'}  "
             f"{'pass' if not reasons else 'fail (' + ', '.join(reasons) + ')'}")
 
 

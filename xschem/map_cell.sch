@@ -5,7 +5,15 @@ V {}
 S {}
 E {}
 T {map_cell  V-shaped map with capped crossbar current} -260 -420 0 0 0.4 0.4 {}
-T {provisional sizes} -260 380 0 0 0.2 0.2 {}
+T {M2: saturates near 3.4 uA at tt,\nwhich places the vertex} -60 -320 0 0 0.15 0.15 {}
+T {R2: about 100 kOhm at tt, puts\nthe vertex output near 0.34 V} -60 -220 0 0 0.15 0.15 {}
+T {M1: short for gm, so R1\nsets the falling slope} -60 -20 0 0 0.15 0.15 {}
+T {R1: degeneration, the falling\nslope follows R2 over R1} -60 80 0 0 0.15 0.15 {}
+T {M5: 8 x M7, caps M1 near 7 uA,\nabove the vertex current} -60 180 0 0 0.15 0.15 {}
+T {M4: limiter on M3's drain} 140 -320 0 0 0.15 0.15 {}
+T {M3: wide and short to keep\nthe follower drop low} 140 -120 0 0 0.15 0.15 {}
+T {M6: 0.84 uA reference at tt} 340 -320 0 0 0.15 0.15 {}
+T {M7: 1:8 mirror diode} 340 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=M2 l=4.4u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -120 -300 0 0 {name=l2 lab=vb}
@@ -37,7 +45,7 @@ C {lab_pin.sym} 120 -130 0 1 {name=l21 lab=limited}
 C {lab_pin.sym} 80 -100 0 0 {name=l22 lab=vin}
 C {lab_pin.sym} 120 -70 0 1 {name=l23 lab=vout}
 C {lab_pin.sym} 120 -100 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M6 l=8u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M6 l=10u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 280 -300 0 0 {name=l26 lab=vb}
 C {lab_pin.sym} 320 -270 0 1 {name=l27 lab=vcap}

@@ -58,6 +58,16 @@ layout: layout/chaos_core.tcl layout/rhigh_marks.py
 	$(PYTHON_EXE) layout/rhigh_marks.py build/layout/chaos_core.gds build/layout/chaos_core.gds
 
 # ------------------------------------------------------------------------------
+# Drawn core's wire loads for the benches
+# ------------------------------------------------------------------------------
+
+# Rewrites benches/core_loads.spice and prints the couplings that the layout
+# is drawn to keep small.
+.PHONY: core-loads
+core-loads: layout
+	python3 layout/core_loads.py
+
+# ------------------------------------------------------------------------------
 # Map gate
 # ------------------------------------------------------------------------------
 

@@ -5,20 +5,51 @@
 # ------------------------------------------------------------------------------
 # Map cell sizes
 # ------------------------------------------------------------------------------
-# Widths and lengths in um, as in the map cell schematic. M3's body is either
-# tied to its source inside an isolated p-well ("source") or left on the
-# substrate ("vss").
-set map(m1_w)   1.8
-set map(m1_l)   0.15
-set map(m2_w)   0.26
-set map(m2_l)   4.4
-set map(m3_w)   4.2
-set map(m3_l)   0.14
-set map(m4_w)   0.47
-set map(m4_l)   4.4
-set map(r1_w)   0.5
-set map(r1_l)   31.5
-set map(m3_body) source
+# Every width and length comes at run time from the netlist that make netlist
+# writes from the map cell's schematic, in um.
+set root        [file dirname [file dirname [file normalize [info script]]]]
+set map_netlist [file join $root build netlist map_cell.spice]
+set map_devices {m1 m2 m3 m4 m5 m6 m7 r1 r2}
+
+proc spice_um {value} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $value -> number unit]} {
+        error "unreadable size '$value'"
+    }
+    set factor [expr {$unit eq "" ? 1.0 : $scale([string tolower $unit])}]
+    return [expr {round($number * $factor * 1e9) / 1000.0}]
+}
+
+proc read_sizes {netlist} {
+    global map map_devices
+    if {![file exists $netlist]} { error "$netlist is missing: run make netlist" }
+    set file [open $netlist]
+    set text [string map [list "\n+" " "] [read $file]]
+    close $file
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![regexp {^x([mr][0-9]+)$} [lindex $words 0] -> device] || $device ni $map_devices} {
+            continue
+        }
+        array unset param
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([a-z]+)=(.+)$} $word -> key value]} { set param($key) $value }
+        }
+        # one finger, one copy and no bend is all that draw_map draws
+        foreach {key plain} {ng 1 m 1 b 0} {
+            if {[info exists param($key)] && $param($key) != $plain} {
+                error "[lindex $words 0] has $key=$param($key), the layout draws $key=$plain"
+            }
+        }
+        foreach key {w l} {
+            if {![info exists param($key)]} { error "[lindex $words 0] has no $key" }
+            set map(${device}_$key) [spice_um $param($key)]
+        }
+    }
+    foreach device $map_devices {
+        if {![info exists map(${device}_w)]} { error "$netlist has no X[string toupper $device]" }
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -26,10 +57,10 @@ set map(m3_body) source
 set pitch   0.6
 set mode    [expr {[info exists env(CORE_MODE)] ? $env(CORE_MODE) : "top"}]
 
-# Height up to which each block's risers run: the top-level tracks of the
-# switches and map cells lie below 11.8 um, the comparator's below 3.8 um.
+# Height up to which a block's risers run where the band gives no span: the
+# switches' b and vss risers meet the hold capacitors at 11.8 um, and the
+# comparator's tracks lie below 3.8 um.
 set reach(tg)  11.8
-set reach(mc)  11.8
 set reach(cmp) 3.8
 
 # ------------------------------------------------------------------------------
@@ -159,8 +190,8 @@ proc draw_channels {risers} {
                 lappend xs $x
             }
         }
-        # a track with no pins of its own (M3 on the substrate leaves one)
-        # takes no via, which would be a lone Metal3 pad under M3.d
+        # a track with no pins of its own takes no via, which would leave a
+        # lone Metal3 pad on the riser
         if {[info exists col($net)] && [llength $xs] > 0} {
             via via3 $col($net) $y
             if {![info exists riser_top($net)] || $riser_top($net) < $y} { set riser_top($net) $y }
@@ -174,22 +205,32 @@ proc draw_channels {risers} {
     }
 }
 
-# A riser ends at its top via or at the block's reach, whichever is higher,
-# because the unused length above only adds coupling to its neighbours. A net
-# that stays inside the block runs only between its own tracks.
-proc draw_risers {risers y1 reach {inner {}}} {
-    global riser_top riser_bottom
+# A riser covers its own tracks and the band tracks that its net's instances
+# tap (span($tag,$net), low and high), because any length beyond them only
+# adds coupling to its neighbours. A net with no span runs from the block's
+# foot to its reach, and a net that stays inside the block runs only between
+# its own tracks.
+proc draw_risers {tag risers y1 {inner {}}} {
+    global riser_top riser_bottom reach span
     set ends {}
     foreach {net x} $risers {
         if {$net in $inner} {
-            vwire m4 $x [expr {$riser_bottom($net) - 0.16}] [expr {$riser_top($net) + 0.16}]
-            lappend ends $net [expr {$riser_top($net) + 0.16}]
-            continue
+            set low  [expr {$riser_bottom($net) - 0.16}]
+            set high [expr {$riser_top($net) + 0.16}]
+        } elseif {[info exists span($tag,$net)]} {
+            lassign $span($tag,$net) low high
+            set low  [expr {$low - 0.16}]
+            set high [expr {$high + 0.16}]
+        } else {
+            set low  $y1
+            set high $reach($tag)
         }
-        set y2 $reach
-        if {[info exists riser_top($net)]} { set y2 [expr {max($y2, $riser_top($net) + 0.16)}] }
-        vwire m4 $x $y1 $y2
-        lappend ends $net $y2
+        if {[info exists riser_top($net)]} {
+            set low  [expr {min($low, $riser_bottom($net) - 0.16)}]
+            set high [expr {max($high, $riser_top($net) + 0.16)}]
+        }
+        vwire m4 $x $low $high
+        lappend ends $net $high
     }
     return $ends
 }
@@ -211,8 +252,8 @@ proc reset_nets {} {
 # Transistor rows
 # ------------------------------------------------------------------------------
 # NMOS gates face down, PMOS gates face up, so source and drain pins of both
-# rows meet in the channel between them. A row entry is {name w l d g s}, and
-# an NMOS entry {- 0 gap} leaves an empty gap in the row.
+# rows meet in the channel between them. A row entry is {name w l d g s}, d on
+# the left, and an NMOS entry {- 0 gap} leaves an empty gap in the row.
 proc half {w l} { expr {$l / 2.0 + 0.19 + 0.31} }
 
 # Own vias on the generator's contacts: the source and drain strips are
@@ -239,16 +280,9 @@ proc nrow {tag x0 ybot devs} {
     set x $x0
     set first 1
     foreach dev $devs {
-        lassign $dev name w l d g s body
+        lassign $dev name w l d g s
         if {$name eq "-"} {
             set x [expr {$x + $l}]
-            continue
-        }
-        if {$body ne ""} {
-            set x [expr {$x + ($first ? 2.0 : 3.8)}]
-            set first 0
-            iso $tag $name $w $l $d $g $s $body $x $ybot
-            set x [expr {$x + 3.9}]
             continue
         }
         set x [expr {$x + [half $w $l] - ($first ? 0.5 : 0.0)}]
@@ -278,49 +312,6 @@ proc prow {tag x0 ytop devs} {
     return $x
 }
 
-# NMOS in an isolated p-well: kit device with its guard ring as the body tap,
-# an NWell ring over nBuLay around it, tied to vdd. The well's junction is not
-# extracted; python/texalo/junctions.py sizes it to this well and this ring
-# width, so change both together.
-proc iso {tag name w l d g s body x ybot} {
-    set yc [expr {$ybot + $w / 2.0}]
-    set where [place sg13_lv_nmos ${tag}_$name $x $yc "" w $w l $l nf 1 guard 1 \
-        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]
-    lassign [dict get $where bbox] bx1 by1 bx2 by2
-    set ix [expr {($bx2 - $bx1) / 2.0 + 0.12}]
-    set iy [expr {($by2 - $by1) / 2.0 + 0.1}]
-    set dx [expr {$l / 2.0 + 0.19}]
-    set yg [expr {$yc - $w / 2.0 - 0.22}]
-    rect pwell [expr {$x-$ix}] [expr {$yc-$iy}] [expr {$x+$ix}] [expr {$yc+$iy}]
-    foreach {layer margin width} {nwell 0 1.4 ntap 0.5 0.4 ntapc 0.62 0.16 m1 0.5 0.4} {
-        set ax [expr {$ix + $margin}]
-        set ay [expr {$iy + $margin}]
-        set bx [expr {$ax + $width}]
-        set by [expr {$ay + $width}]
-        rect $layer [expr {$x-$bx}] [expr {$yc-$by}] [expr {$x-$ax}] [expr {$yc+$by}]
-        rect $layer [expr {$x+$ax}] [expr {$yc-$by}] [expr {$x+$bx}] [expr {$yc+$by}]
-        rect $layer [expr {$x-$bx}] [expr {$yc-$by}] [expr {$x+$bx}] [expr {$yc-$ay}]
-        rect $layer [expr {$x-$bx}] [expr {$yc+$ay}] [expr {$x+$bx}] [expr {$yc+$by}]
-    }
-    rect dnwell [expr {$x-$ix-1.0}] [expr {$yc-$iy-1.0}] [expr {$x+$ix+1.0}] [expr {$yc+$iy+1.0}]
-
-    # gate via below the drain, clear of the drain and the guard ring
-    rect m1 [expr {$x-0.495}] [expr {$yg-0.105}] [expr {$x+0.13}] [expr {$yg+0.105}]
-    rect via1 [expr {$x-0.45}] [expr {$yg-0.1}] [expr {$x-0.25}] [expr {$yg+0.1}]
-    rect m2 [expr {$x-0.45}] [expr {$yg-0.15}] [expr {$x-0.25}] [expr {$yg+0.15}]
-    pin $g nd [expr {$x-0.35}] $yg
-
-    # body strap from the source to the well's guard ring
-    rect m1 [expr {$x+0.13}] [expr {$yc-0.5}] [expr {$x+$ix-0.5}] [expr {$yc+0.5}]
-    set yt [expr {$yc + $w / 2.0 + 0.22}]
-    rect m1 [expr {$x-0.3}] [expr {$yt-0.08}] [expr {$x+0.3}] [expr {$yt+0.08}]
-    foreach {net sx} [list $d -$dx $s $dx] {
-        via via1 [expr {$x + $sx}] [expr {$yc + 0.3}]
-        pin $net nu [expr {$x + $sx}] [expr {$yc + 0.3}]
-    }
-    pin vdd nu [expr {$x - 1.5}] [expr {$yc + $iy + 0.7}] m1
-}
-
 # Substrate or well tie strip on Metal1, with pins every 2 um
 proc tie {kind net chan x1 x2 y} {
     if {$kind eq "ptap"} { set contact ptapc } else { set contact ntapc }
@@ -338,8 +329,10 @@ proc tie {kind net chan x1 x2 y} {
 # Returns the block's width and height. Channel lists name the nets of each
 # channel from the bottom up; risers pair a net with its Metal4 column. Inner
 # nets have risers only between their own tracks, and stretches list extra x
-# positions per net and channel.
-proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}}} {
+# positions per net and channel. A hook, called with x0, x1 and y0 once the
+# rows stand, adds devices, channels and pins of its own and returns the
+# block's least right edge.
+proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}} {hook {}}} {
     global pitch riser_top riser_bottom reach
     reset_nets
     array unset riser_top
@@ -363,6 +356,7 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}}} 
     set xp [prow $tag [expr {$x0 + 1.0}] $ytop $pdevs]
     set x1 [expr {max($xn, $xp) + 0.5}]
     foreach {net x} $risers { set x1 [expr {max($x1, $x + 0.6)}] }
+    if {$hook ne ""} { set x1 [expr {max($x1, [{*}$hook $x0 $x1 $y0])}] }
 
     tie ptap vss nd [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $ytie
     set ynw [expr {$ytop - $pw - 0.8}]
@@ -370,7 +364,7 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}}} 
     tie ntap vdd pu [expr {$x0 + 0.4}] [expr {$x1 - 0.4}] $yntie
 
     draw_channels $risers
-    set ends [draw_risers $risers $y0 $reach($tag) $inner]
+    set ends [draw_risers $tag $risers $y0 $inner]
     global mode
     if {$mode eq "blocks"} {
         foreach {net x} $risers { label_pin $net m4 $x [expr {[dict get $ends $net] - 0.15}] }
@@ -381,8 +375,12 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}}} 
 # ------------------------------------------------------------------------------
 # Transmission gate
 # ------------------------------------------------------------------------------
+# The b and vss risers run up to the hold capacitor, the others only to the
+# band tracks that the three switches tap.
 proc draw_tgate {} {
+    global switches span
     fresh tgate
+    foreach pin {a en enb vdd} { set span(tg,$pin) [band_span $switches $pin] }
     set risers {a 1.0 en 1.6 enb 2.2 vdd 2.8 b 3.4 vss 4.0}
     set size [block tg 0 0 \
         {{mn 0.6 0.13 b en a} {mnd 0.3 0.13 b enb b}} \
@@ -395,39 +393,93 @@ proc draw_tgate {} {
 # ------------------------------------------------------------------------------
 # Map cell
 # ------------------------------------------------------------------------------
-proc draw_map {} {
-    global map
-    fresh map_cell
-    switch $map(m3_body) {
-        source  { set m3_well source }
-        vss     { set m3_well "" }
-        default { error "map(m3_body) must be source or vss" }
-    }
-    set risers {vin 0.8 vout 1.4 vb 2.0 vdd 2.6 vss 3.2 source1 3.8 limited 4.4}
-    set size [block mc 0 2.4 \
-        [list [list m1 $map(m1_w) $map(m1_l) vout vin source1] \
-              [list m3 $map(m3_w) $map(m3_l) limited vin vout $m3_well]] \
-        [list [list m2 $map(m2_w) $map(m2_l) vout vb vdd] \
-              [list m4 $map(m4_w) $map(m4_l) limited vb vdd]] \
-        {vss vin source1 - - -} {vdd vout limited source1} {vout limited vdd} {vb vdd} $risers]
+# The top-level risers sit at the left edge. vout and vin each have a supply
+# or an empty column beside them, and the gap at the start of the NMOS row
+# keeps each off the other's pins. The resistors hang below the tie strip as a
+# comb of upright rhigh segments in series, an even number for each resistor,
+# so that both its ends come out at the top, into a channel of their own.
+set comb(pitch)  1.4
+set comb(length) 10.0
+set comb(x)      1.6
 
-    # load resistor below the rows, body on its own guard ring
-    lassign $size width height
-    # terminals fall between the tie strip's pins
-    set rx [expr {17.9 + 2.0 * ceil(max(0.0, $width / 2.0 - 17.9) / 2.0)}]
-    set ry 1.0
-    place rhigh mc_r1 $rx $ry 90 w $map(r1_w) l $map(r1_l) bar 0 guard 1 doports 0
-    set half [expr {$map(r1_l) / 2.0 + 0.25}]
-    global pins track
-    reset_nets
-    set track(nd,vss) 3.4
-    set track(nd,source1) 4.6
-    pin source1 nd [expr {$rx - $half}] $ry
-    pin vss nd [expr {$rx + $half}] $ry
-    pin vss nd [expr {$rx + 1.0}] [expr {$ry + 0.81}] m1
-    draw_channels {source1 3.8 vss 3.2}
+# Segment lengths in 10 nm steps that add up to the resistor's length
+proc segments {length} {
+    global comb
+    set count [expr {2 * int(ceil($length / (2.0 * $comb(length))))}]
+    set steps [expr {round($length * 100)}]
+    set lengths {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lengths [expr {($steps / $count + ($i < $steps % $count ? 1 : 0)) / 100.0}]
+    }
+    return $lengths
+}
+
+# Comb hook of the map block, R2 from vout to load, then R1 from source1 to
+# source2. Heads sit 0.24 um beyond the body, and each turn is a Metal2 strap
+# over the two heads' pads, which alone would break M2.d's area.
+proc map_resistors {x0 x1 y0} {
+    global map comb track pitch
+
+    # resistor channel
+    set y [expr {$y0 - 0.4}]
+    foreach net {vout load source1 source2} {
+        set track(rs,$net) $y
+        set y [expr {$y - $pitch}]
+    }
+    set head [expr {$y - 0.2}]
+    set top  [expr {$head - 0.24}]
+
+    # segments, ends and turns
+    set x [expr {$x0 + $comb(x)}]
+    foreach {name ends} {r2 {vout load} r1 {source1 source2}} {
+        set lengths [segments $map(${name}_l)]
+        set last [expr {[llength $lengths] - 1}]
+        set i 0
+        foreach length $lengths {
+            place rhigh mc_${name}_$i $x [expr {$top - $length / 2.0}] "" \
+                w $map(${name}_w) l $length bar 0 guard 0 doports 0
+            if {$i == 0} { pin [lindex $ends 0] rs $x $head }
+            if {$i == $last} { pin [lindex $ends 1] rs $x $head }
+            if {$i < $last} {
+                # odd segments turn at the top, even ones at the bottom
+                set next [lindex $lengths [expr {$i + 1}]]
+                if {$i % 2} {
+                    set y1 $head
+                    set y2 $head
+                } else {
+                    set y1 [expr {$top - $length - 0.24}]
+                    set y2 [expr {$top - $next - 0.24}]
+                }
+                rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.185}] \
+                    [expr {$x + $comb(pitch) + 0.18}] [expr {max($y1, $y2) + 0.185}]
+            }
+            set x [expr {$x + $comb(pitch)}]
+            incr i
+        }
+    }
+    return [expr {$x - $comb(pitch) + 0.9}]
+}
+
+proc draw_map {} {
+    global map maps span
+    fresh map_cell
+    foreach pin {vin vout vb vdd vss} { set span(mc,$pin) [band_span $maps $pin] }
+    set risers {vout 0.8 vss 1.4 limited 2.0 vin 3.2 vdd 3.8 vb 4.4
+                source1 5.0 source2 5.6 vcap 6.2 load 6.8}
+    set inner {limited source1 source2 vcap load}
+    set size [block mc 0 2.4 \
+        [list {- 0 0.6} \
+              [list m3 $map(m3_w) $map(m3_l) limited vin vout] \
+              [list m1 $map(m1_w) $map(m1_l) vout vin source1] \
+              [list m5 $map(m5_w) $map(m5_l) source2 vcap vss] \
+              [list m7 $map(m7_w) $map(m7_l) vss vcap vcap]] \
+        [list [list m4 $map(m4_w) $map(m4_l) limited vb vdd] \
+              [list m2 $map(m2_w) $map(m2_l) vdd vb load] \
+              [list m6 $map(m6_w) $map(m6_l) vcap vb vdd]] \
+        {vss vin vcap} {vout source1 source2 vss vcap limited} {limited vcap load vdd} {vb vdd} \
+        $risers $inner {} map_resistors]
     save map_cell
-    set width [expr {max($width, 2 * $rx)}]
+    lassign $size width height
     return [list $risers [list $width [expr {$height + 2.4}]]]
 }
 
@@ -537,15 +589,45 @@ proc hold_cap {inst x0 side risers} {
 # The band is a set of Metal5 tracks across every block, each track one net,
 # with Via4 onto the blocks' risers. map II, S1, map I and S2 sit left of the
 # comparator's axis, S3 and the dummy map right of it as mirror images of S2
-# and map I. The comparator sits above, its inputs dropping on Metal4 between
-# C1 and C3, and its supplies reach the band on two Metal4 columns.
+# and map I. map II is mirrored too, so that both its vin and vout face S1.
+# The comparator sits above, its inputs dropping on Metal4 between C1 and C3,
+# and its supplies reach the band on two Metal4 columns.
 set cap(w)    4.08
 set cap(size) 5.28
 set cap(y)    13.0
 
+# Band tracks from the bottom up. Each hold and output track has a static net
+# or a gap on either side, a map's output lies a supply or more away from its
+# own input, and a gap parts hold2 from vb. The top track, at 12.0 um, clears
+# the hold capacitors' vss tabs by 0.34 um.
+set band {ph1 ph1b ph2 ph2b vdd out1 - out2 - vss hold2 - vb vref - hold1}
+
+# Band net of each riser, for every instance
+set maps {
+    map2  {vin hold2     vout out2 vb vb  vdd vdd vss vss}
+    map1  {vin hold1     vout out1 vb vb  vdd vdd vss vss}
+    dummy {vin vref_held           vb vss vdd vss vss vss}
+}
+set switches {
+    s1 {a out1 b hold2     en ph1 enb ph1b vdd vdd vss vss}
+    s2 {a out2 b hold1     en ph2 enb ph2b vdd vdd vss vss}
+    s3 {a vref b vref_held en ph2 enb ph2b vdd vdd vss vss}
+}
+
+# vref_held shares hold1's track height, mirrored across the axis
 proc band_track {net} {
     global band
-    return [expr {3.0 + 0.6 * [lsearch $band $net]}]
+    if {$net eq "vref_held"} { set net hold1 }
+    return [expr {3.0 + 0.6 * [lsearch -exact $band $net]}]
+}
+
+# Lowest and highest band track that a block's riser taps in any instance
+proc band_span {instances pin} {
+    set ys {}
+    foreach {name nets} $instances {
+        if {[dict exists $nets $pin]} { lappend ys [band_track [dict get $nets $pin]] }
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
 proc tap {net x y} {
@@ -562,14 +644,37 @@ proc draw_taps {} {
     }
 }
 
-proc riser_tap {net risers pin x0 side} {
-    set x [expr {$x0 + $side * [dict get $risers $pin]}]
-    tap $net $x [band_track $net]
-    return $x
+proc instance_taps {instances risers origins} {
+    foreach {name x0 side} $origins {
+        foreach {pin net} [dict get $instances $name] {
+            tap $net [expr {$x0 + $side * [dict get $risers $pin]}] [band_track $net]
+        }
+    }
+}
+
+# Riser columns of every placed block
+proc riser_columns {risers origins} {
+    set columns {}
+    foreach {name x0 side} $origins {
+        foreach {net x} $risers { lappend columns [expr {$x0 + $side * $x}] }
+    }
+    return $columns
+}
+
+# The rightmost pair of Metal4 columns, 0.6 um apart, that starts 0.8 um left
+# of right and keeps 0.6 um from every column in used
+proc free_columns {used right} {
+    for {set x [expr {$right - 0.8}]} {1} {set x [expr {$x - 0.05}]} {
+        set clear 1
+        foreach column $used {
+            if {abs($column - $x) < 0.6 || abs($column - $x + 0.6) < 0.6} { set clear 0; break }
+        }
+        if {$clear} { return [list $x [expr {$x - 0.6}]] }
+    }
 }
 
 proc draw_top {tgate map comparator} {
-    global band taps
+    global taps maps switches
     lassign $tgate tg_risers tg_size
     lassign $map mc_risers mc_size
     lassign $comparator cmp_risers cmp_size
@@ -584,13 +689,13 @@ proc draw_top {tgate map comparator} {
     set x_s2   [expr {$axis - 2.0 - $tgw}]
     set x_map1 [expr {$x_s2 - 1.0 - $mcw}]
     set x_s1   [expr {$x_map1 - 1.0 - $tgw}]
-    set x_map2 [expr {$x_s1 - 1.0 - $mcw}]
+    set x_map2 [expr {$x_s1 - 1.0}]
     set x_s3   [expr {2 * $axis - $x_s2}]
     set x_dum  [expr {2 * $axis - $x_map1}]
     set x_cmp  [expr {$axis - ([dict get $cmp_risers inp] + [dict get $cmp_risers inn]) / 2.0}]
     set y_cmp  [expr {$mch + 1.43}]
 
-    foreach {cell x orient} [list map_cell $x_map2 "" tgate $x_s1 "" map_cell $x_map1 "" \
+    foreach {cell x orient} [list map_cell $x_map2 h tgate $x_s1 "" map_cell $x_map1 "" \
             tgate $x_s2 "" tgate $x_s3 h map_cell $x_dum h] {
         box $x 0 $x 0
         if {$orient eq ""} { getcell $cell child 0 0 parent $x 0 } else { getcell $cell $orient child 0 0 parent $x 0 }
@@ -606,28 +711,10 @@ proc draw_top {tgate map comparator} {
     hold_cap c3 $x_s3 -1 $tg_risers
 
     # band
-    # Each hold track has a static net or a gap on either side. out2 runs
-    # across map I and S1, so it gets gaps too, to keep its load down.
-    set band {ph1 ph1b ph2 ph2b out1 vdd - out2 - vss hold2 vb vref - hold1}
-    foreach {x side vin vout vb vdd} [list $x_map2 1 hold2 out2 vb vdd $x_map1 1 hold1 out1 vb vdd \
-            $x_dum -1 vref_held "" vss vss] {
-        if {$vin eq "vref_held"} { set vin_net hold1 } else { set vin_net $vin }
-        set xv [expr {$x + $side * [dict get $mc_risers vin]}]
-        tap $vin $xv [band_track $vin_net]
-        if {$vout ne ""} { riser_tap $vout $mc_risers vout $x $side }
-        riser_tap $vb $mc_risers vb $x $side
-        riser_tap $vdd $mc_risers vdd $x $side
-        riser_tap vss $mc_risers vss $x $side
-    }
-    foreach {x side a b en enb} [list $x_s1 1 out1 hold2 ph1 ph1b $x_s2 1 out2 hold1 ph2 ph2b \
-            $x_s3 -1 vref vref_held ph2 ph2b] {
-        foreach {pin net} [list a $a en $en enb $enb vdd vdd vss vss] {
-            riser_tap $net $tg_risers $pin $x $side
-        }
-        # vref_held shares hold1's track height, mirrored across the axis
-        set y [band_track [expr {$b eq "vref_held" ? "hold1" : $b}]]
-        tap $b [expr {$x + $side * [dict get $tg_risers b]}] $y
-    }
+    set map_origins    [list map2 $x_map2 -1 map1 $x_map1 1 dummy $x_dum -1]
+    set switch_origins [list s1 $x_s1 1 s2 $x_s2 1 s3 $x_s3 -1]
+    instance_taps $maps $mc_risers $map_origins
+    instance_taps $switches $tg_risers $switch_origins
 
     # comparator inputs down to the band, spread apart below the comparator
     set y_hold [band_track hold1]
@@ -643,14 +730,18 @@ proc draw_top {tgate map comparator} {
     }
 
     # comparator's own tracks, supplies down two columns to the band
+    # The columns run from the band to above the comparator's foot, so they
+    # keep left of the comparator and clear of every block's risers, whose
+    # places move with the map cell's width.
     set y_top [expr {$y_cmp + 1.6}]
     foreach {pin net k} {clk strobe 0 out bit 1 vss vss 2 vdd vdd 3} {
         set y [expr {$y_top + 0.6 * $k}]
         tap $net [expr {$x_cmp + [dict get $cmp_risers $pin]}] $y
         set level($net) $y
     }
-    foreach {net dx} {vss 0.8 vdd 1.4} {
-        set xd [expr {$x_cmp - $dx}]
+    set used [concat [riser_columns $mc_risers $map_origins] [riser_columns $tg_risers $switch_origins]]
+    lassign [free_columns $used $x_cmp] x_vss x_vdd
+    foreach {net xd} [list vss $x_vss vdd $x_vdd] {
         vwire m4 $xd [expr {[band_track $net] - 0.16}] [expr {$level($net) + 0.16}]
         tap $net $xd [band_track $net]
         tap $net $xd $level($net)
@@ -664,7 +755,7 @@ proc draw_top {tgate map comparator} {
         label_pin $net m5 [tcl::mathfunc::min {*}$taps($key)] $y
     }
     foreach net {hold1 hold2 out1 out2 vref_held} {
-        set y [band_track [expr {$net eq "vref_held" ? "hold1" : $net}]]
+        set y [band_track $net]
         set x [tcl::mathfunc::min {*}$taps($net,$y)]
         box [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
         label $net c m5
@@ -675,20 +766,28 @@ proc draw_top {tgate map comparator} {
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-set tgate      [draw_tgate]
-set map_cell   [draw_map]
-set comparator [draw_comparator]
-if {$mode eq "blocks"} {
-    foreach cell {tgate map_cell comparator} {
-        puts "SIZE $cell [set $cell]"
-        load $cell
-        gds write $cell.gds
+# Magic reports an error in its script and still exits with 0, so the run
+# leaves through exit 1 for make to stop.
+if {[catch {
+    read_sizes $map_netlist
+    set tgate      [draw_tgate]
+    set map_cell   [draw_map]
+    set comparator [draw_comparator]
+    if {$mode eq "blocks"} {
+        foreach cell {tgate map_cell comparator} {
+            puts "SIZE $cell [set $cell]"
+            load $cell
+            gds write $cell.gds
+        }
+    } else {
+        draw_top $tgate $map_cell $comparator
+        load chaos_core
+        select top cell
+        puts "CORE [box values]"
+        gds write chaos_core.gds
     }
-} else {
-    draw_top $tgate $map_cell $comparator
-    load chaos_core
-    select top cell
-    puts "CORE [box values]"
-    gds write chaos_core.gds
+} message]} {
+    puts stderr "chaos_core.tcl: $message"
+    exit 1
 }
 quit -noprompt

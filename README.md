@@ -71,11 +71,11 @@ The CI run took 14 min 39 s of wall time and 4650 s (78 min) of CPU time on 8 co
 
 ## 3. Layout
 
-chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track and empty tracks beside out2. Map II, S1, map I and S2 are placed left of the comparator's input axis. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis with its two halves and their routing mirrored about it. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
+chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track, a supply or an empty track beside every hold and output track, and an empty track between hold2 and vb. Map II, S1, map I and S2 are placed left of the comparator's input axis, map II mirrored so that its input and output both face S1. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis with its two halves and their routing mirrored about it. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
 
 ![chaos_core layout](doc/chaos_core.png)
 
-The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The map cell's sizes and M3's body are set at the top of the script. A body at "source" places M3 in an isolated p-well over nBuLay.
+The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The script reads every width and length of the map cell from `build/netlist/map_cell.spice` when it runs, so a resized schematic needs only `make netlist layout`. The map cell's two rhigh resistors hang below its rows as combs of segments in series. `make core-loads` extracts the GDS, rewrites `benches/core_loads.spice` (the drawn core's wiring on the hold and output nodes, which the map gate's loaded step adds) and prints the couplings of each map's output to its own input and of hold2 to vb.
 
 `signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 129.2 x 63.1 um (8156 um2) and carries 271 fF of extracted wiring capacitance. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (18 to 21 fF from vout to vdd, the kit's isolbox sized to the drawn p-well of 2.7 by 6.5 um) is not extracted, so every bench that simulates chaos_core adds it (`python/texalo/junctions.py`). Without it the loop was chaotic at tt on the schematic, and with it the loop is not (failure notes, section 13).
 

@@ -474,9 +474,9 @@ proc draw_map {} {
               [list m5 $map(m5_w) $map(m5_l) source2 vcap vss] \
               [list m7 $map(m7_w) $map(m7_l) vss vcap vcap]] \
         [list [list m4 $map(m4_w) $map(m4_l) limited vb vdd] \
-              [list m2 $map(m2_w) $map(m2_l) vdd vb load] \
+              [list m2 $map(m2_w) $map(m2_l) vdd vss load] \
               [list m6 $map(m6_w) $map(m6_l) vcap vb vdd]] \
-        {vss vin vcap} {vout source1 source2 vss vcap limited} {limited vcap load vdd} {vb vdd} \
+        {vss vin vcap} {vout source1 source2 vss vcap limited} {limited vcap load vdd} {vb vss vdd} \
         $risers $inner {} map_resistors]
     save map_cell
     lassign $size width height

@@ -13,12 +13,14 @@ Texalo is a discrete-time chaotic entropy source for IHP SG13G2 at 1.2 V. Two
 V-shaped map cells are closed in a loop through two sg13_lv transmission
 gates and two 25 fF cap_cmim hold capacitors, so each clock period applies both
 maps once. Each map cell is an M1 common-source stage with source resistor R1
-and an M2 PMOS load at vb, in parallel with a wide M3 source follower whose
-drain is fed through an M4 PMOS limiter at the same vb. The limiter caps the
-current that flows straight through M3 and M1 at high input near 3 uA. A
+and a load of M2, a PMOS in triode with its gate on vss, in series with the
+rhigh resistor R2. M5, an 8:1 mirror fed from vb, caps M1's current. A wide M3
+source follower in parallel has its drain fed through an M4 PMOS limiter at
+vb, which caps the current that flows straight through M3 and M1 at high input
+near 3 uA. A
 StrongARM comparator slices hold1 against a replica of vref held in the same
-way once per cycle, which gives the raw bit stream at 10 MS/s. A diode-
-referenced rhigh tap ladder with three select pins sets vb, and a
+way once per cycle, which gives the raw bit stream at 10 MS/s. A ladder of
+rhigh taps under a PMOS diode, with three select pins, sets vb, and a
 non-overlapping generator makes the two phases and the strobe from the host
 clock. An online health test in SystemVerilog watches the raw bits.
 
@@ -91,10 +93,10 @@ ff_hot   ff      1.32 V 85 C  bcs       bcs
 =============================
 
 Every figure below comes from the clean-clone CI run (``bash .ci/run`` on
-commit b977dba, ``signoff run`` on each configuration) unless its row names
+commit 4765235, ``signoff run`` on each configuration) unless its row names
 another run. The source column says what was simulated. "Extracted" means that
 chaos_core is the netlist Magic extracts from the drawn core (capacitance
-only) with the junctions of M3's isolated p-wells added by the benches, while the non-overlap generator, the ladder and the map cell of the DC
+only), while the non-overlap generator, the ladder and the map cell of the DC
 sweep stay schematics with their estimated wire loads. signoff labels such a
 row "schematic", because not every block of it has a layout. "Schematic" is
 the schematic with estimated wire loads, and "model" is the real-number model
@@ -106,45 +108,39 @@ figure in bold misses its limit.
 =============================== ============ ========== ========== ========= =========
 Characteristic                  Limit        tt         ss_cold    ff_hot    Source
 =============================== ============ ========== ========== ========= =========
-Bad bits of 300                 0            **300**    **300**    0         extracted
-Ones of 300                                  300        300        74        extracted
-Lyapunov exponent (nat/cycle)   0.05 or more 0.242      **-0.052** 0.195     extracted
-Spread of out_1 (mV)            400 or more  **178**    **0.06**   469       extracted
-Aperiodic share, 10 samples     0.9 or more  **0.0**                         extracted
-Start-up spread from 0 V (mV)   100 or more  296        **2.8**    426       extracted
-Start-up spread from vdd (mV)   100 or more  178        **0.7**    435       extracted
-Ladder current at power-up (uA) 1.0 or more  1.70       1.13       2.27      schematic
-Slicer offset sigma (mV)        15 or less   10.2       9.5        10.8      extracted
-Supply power at 10 MS/s (uW)    30 or less   11.8                            extracted
-Model less transistor exponent  0.1 or less  **0.432**  0.009      **0.645** model
-Model exponent, noise off                    0.675      -0.061     0.840     model
-Min-entropy (bit/bit)           0.9, stretch 0.906      0          0.461     model
-Hold noise estimate (mV rms)                 0.620      0.467      0.652     schematic
-Core spread, core alone (mV)    400 or more  **317**    **99**     475       extracted
+Bad bits of 300                 0            0          **300**    0         extracted
+Ones of 300                                  105        0          113       extracted
+Lyapunov exponent (nat/cycle)   0.05 or more 0.718      **0.039**  0.676     extracted
+Spread of out_1 (mV)            400 or more  683        **69**     509       extracted
+Aperiodic share, 10 samples     0.9 or more  **0.6**                         extracted
+Start-up spread from 0 V (mV)   100 or more  680        **85**     140       extracted
+Start-up spread from vdd (mV)   100 or more  479        **49**     483       extracted
+Ladder current at power-up (uA) 1.0 or more  2.01       1.22       3.65      schematic
+Slicer offset sigma (mV)        15 or less   10.0       8.8        11.6      extracted
+Supply power at 10 MS/s (uW)    30 or less   14.9                            extracted
+Model less transistor exponent  0.1 or less  0.083      **0.874**  0.048     model
+Model exponent, noise off                    0.635      -0.834     0.724     model
+Min-entropy (bit/bit)           0.9, stretch 0.920      0          0.561     model
+Hold noise estimate (mV rms)                 0.661      0.578      0.712     schematic
+Core spread, core alone (mV)    400 or more  702        **168**    535       extracted
 =============================== ============ ========== ========== ========= =========
 
 The offset row holds 30 mismatch samples at each corner, and the aperiodic
-row 10 at tt, of which nine settle into a period of 2 and one into a period
-of 4. The model row
-compares the noiseless model with the transistor loop, both from the same DC
-slopes. The exponent is the mean of ln|slope| of the DC map at the samples
-that the loop visits, so the two-point orbit at tt, which lies on steep parts
-of the map, meets the row although the loop is periodic. The bad bits, the
-spread and the aperiodic row show the orbit.
+row 10 at tt, of which four settle into periods of 2, 5, 6 and 2. The model
+row compares the noiseless model with the transistor loop, both from the same
+DC slopes. The exponent is the mean of ln|slope| of the DC map at the samples
+that the loop visits. At ss_cold the loop stays on a 69 mV orbit, which gives
+0.039 nat/cycle from those slopes, while the model settles at one point. The
+min-entropy is the most-common-value estimate of NIST SP 800-90B, section
+6.3.1, alone, which measures the bias of the bits and not their correlation.
 
-The loop bench also prints its residual against the DC map, 58.4 mV rms at tt,
-2.3 mV at ss_cold and 35.8 mV at ff_hot, and the time from the slicer's
-decision to ph2 rising, 0.97, 1.31 and 0.72 ns. At ss_cold the loop settles at
-one point, so all 300 bits are ones and count as bad. At tt the extracted loop
-settles into a two-point orbit with hold1 above mid-supply (failure notes,
-sections 12 and 14). At ff_hot the extracted loop is chaotic, with 0 bad
-bits. The junctions of M3's isolated p-wells are now sized to the drawn
-p-well. Sized to the ring's outer box, as in the CI run on 2d1c341, they cost
-the loop its exponent at ff_hot (-0.290 nat/cycle, failure notes, section
-13). Without any junction the drawn core's LVS schematic, with no wire loads
-inside the core, gave 0 bad bits, 0.631 nat/cycle, 437 mV and a residual of
-20.5 mV rms at tt (``signoff sim signoff/texalo.toml loop --corner tt
---schematic``).
+The loop bench also prints its residual against the DC map, 11.8 mV rms at
+tt, 4.9 mV at ss_cold and 10.3 mV at ff_hot, and the least time from the
+slicer's decision to ph2 rising over the 300 cycles, 0.22, 0.43 and 0.51 ns.
+At tt and ff_hot the extracted loop is chaotic with 0 bad bits. At ss_cold it
+stays below mid-supply and every bit is a zero. The periodic mismatch samples
+at tt come from the narrow periodic windows between the map's chaotic ones,
+which the two cells' mismatch moves apart (failure notes, section 15).
 
 The hold noise is the rms over five inputs of the noise that ``.noise`` gives
 at hold2 with map I driving it through S1, integrated from 100 Hz to 1 THz.
@@ -158,45 +154,59 @@ resistors make thermal noise in ``.noise``: their noise density squared is
 
 The DC transfer of map_cell on its own ladder at every code and corner is
 shown below (``make bifurcation``, from the map gate's sweeps of the
-schematic). At ss_cold the vertex output lies below M1's turn-on and every
-code has a stable fixed point.
+schematic). At ss_cold the follower's drop (0.418 V at code 3) exceeds the
+falling branch's width (0.342 V), so the orbit after the vertex reaches the
+flat top and every code is periodic.
 
 .. image:: map_codes.png
 
 The bifurcation over the select code below comes from the real-number model,
 noise off, 300 cycles after 1000, on the same tables. Code 3 is chaotic at tt
-and ff_hot and settles at every code at ss_cold.
+and ff_hot and every code is periodic at ss_cold.
 
 .. image:: bifurcation.png
 
-The map gate (``make gate``) iterates the DC map of map_cell on its own
-ladder from 50 starts at each code and corner. The following table gives its
-verdict for the default code and its neighbours, from the clean-clone CI run.
+The map gate (``make gate`` on 4765235) iterates the DC map of map_cell on its
+own ladder from 50 starts at each code and at five points, and runs a loaded
+step of the two-cell loop with the drawn core's wiring at each. The following
+table gives the default code and its neighbours, with the worst-start exponent
+in nat/cycle, the spread and the rarer bit.
 
-======== =============================== ================================ ===============================
-Corner   Code 2                          Code 3                           Code 4
-======== =============================== ================================ ===============================
-tt       0.453 nat/cycle, 670 mV, rarer  0.577 nat/cycle, 660 mV, rarer   0.429 nat/cycle, 650 mV, rarer
-         bit 0.08, fails                 bit 0.27, limiter 3.14 uA,       bit 0.14, fails
-                                         passes
-ss_cold  periodic, fails                 periodic, fails                  periodic, fails
-ff_hot   0.412 nat/cycle, 535 mV, passes 0.782 nat/cycle, 528 mV, passes  periodic, fails
-======== =============================== ================================ ===============================
+=============== ========================== ========================== ==========================
+Point           Code 2                     Code 3                     Code 4
+=============== ========================== ========================== ==========================
+tt              0.116, 170 mV, 0, fails    0.569, 722 mV, 0.40,       periodic, fails
+                                           passes
+ss_cold         periodic, fails            periodic, fails            periodic, fails
+ff_hot          0.636, 443 mV, 0.11, fails 0.678, 544 mV, 0.26,       0.633, 596 mV, 0.28,
+                                           passes                     passes
+ff 1.08 V 85 C  0.440, 123 mV, 0, fails    0.563, 512 mV, 0.33,       0.695, 560 mV, 0.29,
+                                           passes                     passes
+tt 1.2 V 85 C   0.406, 145 mV, 0, fails    0.426, 616 mV, 0.35,       periodic, fails
+                                           passes
+=============== ========================== ========================== ==========================
 
-Code 3 passes in 8 of 10 fixed-seed mismatch samples at tt, against 3 of 10
-in the run before the ladder's select tree changed. The nominal cell moved by
-less than 1 mV at its vertex, so the change is read as a different draw of
-the ten samples and not as a gain of the design. The gate's conditions at ss_cold, its neighbour condition at tt and its mismatch
-condition are not met, and four families of cell and bias sizings did not meet
-them (failure notes, section 10).
+Code 3's loaded step misses its DC map by 7.0, 4.3, 7.4 and 9.4 mV rms at
+tt, ff_hot, ff 1.08 V 85 C and tt 1.2 V 85 C and passes there, with a supply
+current of 10.86 uA at tt. Both 5 mV shifts of the map pass at tt, and code 3
+passes in 10 of 10 fixed-seed mismatch samples at tt. The limiter peaks at
+2.62 uA at tt. The gate's conditions at ss_cold and its neighbour condition at
+tt are not met (failure notes, sections 10 and 15).
+
+The chaos map below judges code 3 on the DC map at each process over supply
+and temperature (``make shmoo`` on 4765235, gate verdict over the
+specification's). Every ff point passes, eight of the twelve tt points pass
+and no ss point passes (failure notes, section 16).
+
+.. image:: shmoo.png
 
 6. Drawn core
 =============
 
 chaos_core (two map cells, three switches, three 25 fF cap_cmim, the
 comparator and the reference replica) is drawn in Magic by
-``layout/chaos_core.tcl``. The two map cells sit side by side in one
-orientation, S3 and the dummy map mirror S2 and map I about the comparator's
+``layout/chaos_core.tcl``. Map II is mirrored so that its input and output
+both face S1, S3 and the dummy map mirror S2 and map I about the comparator's
 input axis, and the comparator's input pair and latch are placed ABBA between
 dummies, with mirrored routing.
 
@@ -211,18 +221,16 @@ Check                          Limit        Result
 DRC, the PDK's KLayout deck    no errors    0
 LVS against the schematic      match        match
 Planted fault (inputs crossed) caught       caught by LVS
-Area                                        8156 um2 (129.2 x 63.1 um)
-Extracted wiring capacitance                271 fF
+Area                                        4577 um2 (59.9 x 76.4 um)
+Extracted wiring capacitance                257.9 fF (``make core-loads``)
 LU.b and wide-metal spacing    no violation none, worst N+ to tie 10.3 um
 ============================== ============ =====================================
 
 The LU.b and wide-metal spacing figures come from the project's own rule
-script (``make rules``) on the core's GDS. The isolated p-well of each map
-cell's M3 forms a junction of 18 to 21 fF from vout to vdd (the kit's
-isolbox, sized to the drawn p-well of 2.7 by 6.5 um), which the extraction
-does not carry, so every bench that simulates chaos_core adds it to the
-core's netlist. It costs the loop its chaos at tt on the schematic (failure
-notes, section 13).
+script (``make rules``) on the core's GDS. Every NMOS sits in the substrate,
+so the core has no isolated p-well. Each map output drives about 55 to 60 fF
+with its hold capacitor and the next map's input, and couples 0.12 and
+0.21 fF to its own input (failure notes, section 15).
 
 7. Health test
 ==============
@@ -236,7 +244,7 @@ gives its parameters, computed by ``python3 -m texalo.health_cutoffs``.
 Parameter               Value   How it is computed
 ======================= ======= ==================================================
 Design min-entropy H    0.125   below the model's most-common-value estimate at
-                                every working corner (0.906 at tt, 0.461 at
+                                every working corner (0.920 at tt, 0.561 at
                                 ff_hot), lowered for the correlated runs below
 Repetition cutoff       321     1 + ceil(40/H)
 Proportion window       1024    the standard's window for binary samples
@@ -247,7 +255,7 @@ Proportion cutoff       995     smallest C with P(B >= C) <= 2^-40 for
 For independent samples at H, the mean time between false alarms at 10 MS/s
 is 401 h for the repetition test, 81,390 h for the proportion test and 399 h
 for both. The model's bits are not independent. In 2 x 10^6 model cycles at
-tt the longest run is 127 bits, against about 21 for independent bits with the
+tt on the map cell before its load became a triode PMOS the longest run is 127 bits, against about 21 for independent bits with the
 same share of ones, and the run-length tail falls by about 0.91 a bit, which
 needs a repetition cutoff of about 270 to 320 for 2^-40. This extrapolation
 is an estimate, and the false-alarm rate of the test on the model's stream is
@@ -260,7 +268,7 @@ The following table gives the health test's rows from the same run.
 Row                     Limit     Result
 ======================= ========= =================================================
 Bench failures          0         0 of 12 cases, 10^6 model bits at tt raise no
-                                  alarm (longest run 120)
+                                  alarm (longest run 40)
 Unknown outputs         0         0 after reset
 Route violations        0         0, stock flow, 164 cells, 15,592 um2 die
 Setup slack             0 or more 43.03 ns slow, 43.94 ns fast, 5% derate
@@ -273,10 +281,10 @@ test".
 8. Power
 ========
 
-The supply power of the whole circuit at 10 MS/s and tt is 11.8 uW on the
+The supply power of the whole circuit at 10 MS/s and tt is 14.9 uW on the
 extracted core (power bench, mean over 40 cycles after 10), against the limit
-of 30 uW. The schematic with estimated loads gave 10.0 uW (clean-clone CI run
-on 277cddd).
+of 30 uW. The map gate's loaded step gives a supply current of 10.86 uA at tt
+for the two cells, the ladder and the slicer (``make gate`` on 4765235).
 
 9. Open rows
 ============
@@ -287,32 +295,27 @@ reason, and each was measured in the run above.
 =============================== ===========================================================
 Row or item                     Best figure and reason
 =============================== ===========================================================
-function_tt, function           300 bad bits at tt on the extracted core (two-point orbit)
-                                and at ss_cold (no chaotic code); 0 at ff_hot
-lyapunov                        0.242 nat/cycle at tt on a two-point orbit and 0.195 at
-                                ff_hot; missed at ss_cold (-0.052)
-spread                          469 mV at ff_hot; missed at tt (178 mV, two-point orbit)
-                                and at ss_cold
-aperiodic                       0 of 10 mismatch samples aperiodic at tt on the extracted
-                                core, nine of period 2 and one of period 4
-startup_zero, startup_supply    met at tt and ff_hot, missed at ss_cold (2.8 and 0.7 mV)
-model_lyapunov                  met at ss_cold (0.009), missed at tt (0.432) and ff_hot
-                                (0.645), where the transistor loop misses its DC map
-core_spread                     475 mV at ff_hot, 317 mV at tt, 99 mV at ss_cold
-map gate at every corner        code 3 passes at tt and ff_hot only (section 5)
-loop residual                   58.4 mV rms at tt against a budget of 10 mV
-loop bench CPU time             268 to 337 s a corner against 5 minutes, with the same
-                                Newton iterations as the earlier 242 to 270 s
-model design check              the model with tables shifted by 5 mV gives 0.276 nat/cycle
-                                at tt and short periods at ss_cold and ff_hot
-min_entropy (stretch)           0.906 bit/bit at tt, 0 at ss_cold and 0.461 at ff_hot
+function                        300 bad bits at ss_cold, every bit a zero; 0 at tt and ff_hot
+lyapunov, spread                0.039 nat/cycle and 69 mV at ss_cold; met at tt and ff_hot
+aperiodic                       6 of 10 mismatch samples aperiodic at tt
+startup_zero, startup_supply    85 and 49 mV at ss_cold; met at tt and ff_hot
+model_lyapunov                  0.874 at ss_cold, where the model settles at one point; met
+                                at tt (0.083) and ff_hot (0.048)
+core_spread                     168 mV at ss_cold; met at tt (702 mV) and ff_hot (535 mV)
+map gate at every point         code 3 passes at four of five points, none at ss_cold, and
+                                has no neighbour at tt (section 5)
+loop residual                   11.8 mV rms at tt and 10.3 mV at ff_hot against 10 mV
+loop bench CPU time             250 to 264 s a corner in the CI run against 5 minutes, but
+                                up to 337 s in earlier runs with the same iterations
+model design check              passes at tt and ff_hot, periodic at ss_cold
+min_entropy (stretch)           0.920 bit/bit at tt, 0.561 at ff_hot and 0 at ss_cold
 =============================== ===========================================================
 
-The cause that the rows share is the map cell. Its chaotic windows are
-narrow, none exists at ss_cold, and the loop leaves them when the drawn
-core's wiring, the cell's input capacitance and the junction of M3's
-isolated p-well load the hold and output nodes (failure notes, sections 10
-and 12 to 14). On the extracted core the falling branch cannot settle at its
-steepest point on about 95 fF, and R1, which keeps M1's current within what
-M2 and the limiter supply, bounds the branch's transconductance. The
-output's capacitance would have to fall to about 50 fF. No row above has been declared out of reach.
+Most open rows share one cause. In the ss process the follower's drop exceeds
+the falling branch's width at every supply and temperature, so the map has no
+chaotic orbit there. A steeper branch would widen it but cannot settle on the
+drawn load in a 45 ns phase, and a narrower drop needs a wider M3 or its body
+at its source, which moves tt into a periodic window (failure notes, sections
+10, 15 and 16). The aperiodic row misses because the map's chaotic windows at
+tt lie between narrow periodic ones. No row above has been declared out of
+reach.

@@ -14,7 +14,12 @@ from a second reading of the plan. Cases C1 to C5 come from the review of the
 first cut at typical, and findings F1 to F4 from the review of a changed map
 cell and bias (a reference-fed ladder and a current-source load), which was
 reviewed by working cases at ss_cold and ff_hot with scratch decks and then
-withdrawn.
+withdrawn. Findings P1 to P5 come from the review of the plan's revision after
+the corners, which made the map cell a capped follower. Findings N1 to N6 come
+from an independent review of that cell at the sizes of attempt A (failure
+notes, section 15), which read only the specification and the design and
+worked cases at ss_cold and at ff 1.08 V 85 C. Cases C6 to C10 come from the
+review of the first drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -60,15 +65,16 @@ withdrawn.
    * - DR6
      - A ratiometric vb collapses the PMOS overdrive at ss_cold.
      - Threatens power
-     - The ladder hangs from a diode matched in length to M2 and M4. The taps
-       sit near 50 mV, so M2 and M4 run with about 0.7 V of overdrive.
+     - The ladder hangs from a PMOS diode of the same length as M4 and M6
+       (2 um), with taps from about 0.45 V down in 25 mV steps, so vb follows
+       the PMOS threshold. M2's gate is on vss.
      - Power bench at tt. Operating points at the other corners are stage 2
        work.
    * - DR7
      - The hold load was underestimated and the steep branch settles slowly.
      - Degrades settling
-     - Cell currents were raised until the limiter peak reached 3.1 uA. The
-       loop still misses the DC map by 26.7 mV rms at tt (loop bench, open).
+     - The output's load fell to about 60 fF and the load became a triode
+       PMOS in series with rhigh (failure notes, section 15).
      - Loop bench residual figures.
    * - DR8
      - A models configuration never judges DRC or LVS of the drawn core.
@@ -113,14 +119,14 @@ withdrawn.
      - Specification breach
      - The gate prints M4's peak current and needs 3.6 uA or less at tt. R1
        holds M1's full-input current within what M2 and M4 supply.
-     - ``make gate`` (3.14 uA at code 3).
+     - ``make gate`` (2.62 uA at code 3 on 4765235).
    * - C1
      - No code is chaotic at ss_cold: the vertex output (0.33 to 0.38 V) lies
        below M1's knee, so the orbit reaches the flat top.
      - Blocking at ss_cold
-     - Four families of sizings were tried (failure notes, section 10). None
-       keeps one code chaotic at all corners with a neighbour and with mismatch
-       while the loop follows its map. Open.
+     - Four families of sizings were tried (failure notes, section 10) and
+       eight more on the capped-follower cell (section 15). None keeps one
+       code chaotic at ss_cold while the loop follows its map. Open.
      - ``make gate`` at every corner, listed in the pending file.
    * - C2
      - The orbit splits into two bands, so hold1 sees 14 % ones at tt and
@@ -157,9 +163,11 @@ withdrawn.
      - Degrades the exponent estimate
      - The gate prints the cell's input capacitance with its Miller term
        (7 to 29 fF at tt against the 25 fF hold capacitor). On the extracted
-       core most of the residual comes from the falling branch, which cannot
-       settle at its steepest point on about 100 fF (failure notes, section
-       14). The budget of 10 mV rms is not met. Open.
+       core most of the residual came from the falling branch, which could
+       not settle at its steepest point on about 100 fF (failure notes,
+       section 14). The redrawn core drives about 60 fF, and the kept cell's
+       loaded step misses its map by 3.9 to 9.4 mV rms at the five points
+       (section 15).
      - Loop bench residual at every corner.
    * - F1
      - With the changed cell, a map output cannot settle in one phase: M2
@@ -188,3 +196,117 @@ withdrawn.
      - Moderate
      - Withdrawn with F1.
      - ``make gate`` (limiter peak), bias_startup bench.
+   * - P1
+     - At ff_hot the resistor-load cell's vertex current is the supply less
+       the vertex output over the load, so a reference-fed cap on M1 cannot
+       lower the vertex. Reaching tt's margin at ff_hot needs a mean falling
+       slope of 3.6 against 2.2 to 2.4.
+     - Blocking at ff_hot
+     - The falling branch's load is M2 in triode at full drive in series with
+       rhigh, whose resistance rises with temperature. The cap (4.7 uA at tt)
+       lies above the load's 3.6 uA, so it does not set the vertex.
+     - ``make gate``: code 3 passes at ff_hot (w - d +0.172 V).
+   * - P2
+     - Settling to 2 % at ss_cold on 95 fF needs about 91 kOhm at tt and a
+       crossbar current above 3.6 uA.
+     - Blocking for the loop rows
+     - The core was redrawn to about 60 fF on each map output. The falling
+       branch's output resistance stays at 195 to 259 kOhm, 12 ns at tt and
+       15 ns at ss_cold against the 11 ns aimed at, but the loaded step
+       settles within 10 mV rms at the four chaotic points.
+     - ``make gate`` loaded step, ``make core-loads`` (failure notes,
+       section 15).
+   * - P3
+     - At 91 kOhm the cells, the cap and a 1:2 cap mirror take the power at tt
+       to 34.5 to 36.6 uW.
+     - Threatens power
+     - Cap mirror at 1:8 (M5 3.28/2 over M7 0.41/2) from a 0.59 uA reference.
+       The loaded step prints the supply current (10.86 uA at tt).
+     - ``make gate`` loaded step, power bench.
+   * - P4
+     - The resistor-load cell's code moves its vertex by 7 to 9 mV, and a tt
+       die trimmed at 1.2 V 27 C still fails at 85 C.
+     - Blocks a per-die trim
+     - No trim. The ladder now moves the limiter from 1.11 to 5.81 uA over
+       the codes at tt, and ``make shmoo`` shows that no code passes over
+       the ss range, so no trim could rescue it.
+     - ``make shmoo`` (failure notes, section 16).
+   * - P5
+     - ff at 1.08 V and 85 C was worse than ff_hot, and the gate looked at
+       three corners only.
+     - Blocking
+     - The gate's DC part and loaded step run at ff 1.08 V 85 C and tt 1.2 V
+       85 C as well.
+     - ``make gate`` (code 3 passes at both).
+   * - N1
+     - No chaos at ss_cold: a four-cycle with -0.44 nat/cycle, its minimum on
+       the flat top. No code and no single size change helps.
+     - Blocking at ss_cold
+     - Not fixed. The follower drop exceeds the branch's width at every ss
+       point (failure notes, sections 15 and 16).
+     - ``make gate``, ``make shmoo``, listed in the pending file.
+   * - N2
+     - The old ladder gives vb of 5 to 90 mV, its diode takes more than 1 V,
+       and the select pins move nothing.
+     - Moderate
+     - Ladder rebuilt on rhigh with its diode at about 0.45 V, 25 mV taps and
+       transmission-gate selection (2.01 uA at tt, code 3 at 0.672 V).
+     - ``make gate`` (limiter over the codes), bias_startup bench.
+   * - N3
+     - M4 never limits, so the crossbar current reaches 6 uA.
+     - Moderate
+     - M4 mirrors the new ladder (3.4/2). The limiter peak is 2.62 uA at tt.
+     - ``make gate``.
+   * - N4
+     - The falling branch's output resistance of 204 to 284 kOhm leaves 5.2,
+       9.3 and 6.2 % of a step unsettled at 45 ns on 60 fF at tt, ss_cold and
+       ff_hot.
+     - Moderate
+     - Partly. The kept cell's output resistance is 195 to 259 kOhm, and its
+       loaded step misses the map by 7.0, 3.9 and 4.3 mV rms at tt, ss_cold
+       and ff_hot.
+     - ``make gate`` loaded step.
+   * - N5
+     - ff 1.08 V 85 C is fragile (DC exponent -0.055 to 0.24 over small
+       changes, loop 0.30).
+     - Moderate
+     - The kept cell passes there with 0.563 nat/cycle on the DC map and
+       0.652 in the loaded step.
+     - ``make gate``.
+   * - N6
+     - M5 runs in triode at ss_cold, so the cap does not hold near the
+       vertex.
+     - Minor
+     - Accepted. At ss_cold M5 leaves triode only above 0.85 V at the input
+       and adds to R1's degeneration below it. ss_cold fails on the follower
+       drop in any case.
+     - Operating points at ss_cold (scratch deck).
+   * - C6
+     - Bias at the rail: the old ladder's taps lay below 0.1 V, so no code
+       reached ss.
+     - Blocking at ss
+     - Ladder rebuilt (N2). No code passes at ss_cold all the same (N1).
+     - ``make gate`` at the five points.
+   * - C7
+     - The falling branch was too slow for the drawn load.
+     - Blocking for the loop rows
+     - Triode load, smaller output load (P2).
+     - ``make gate`` loaded step at the five points, loop bench residual.
+   * - C8
+     - The exponent was reported on a periodic orbit.
+     - Blocking for the lyapunov row
+     - The pair check of the loop and model benches falls to 30 mV, so a
+       loop that misses its map by more gets no exponent.
+     - Pair check unit test (a record 40 mV off its map is refused).
+   * - C9
+     - A map's output was coupled to its own input by 2.0 fF.
+     - Degrades the map
+     - The map's input and output risers are parted by a supply track
+       (0.12 and 0.21 fF).
+     - ``make core-loads`` prints both couplings.
+   * - C10
+     - w - d grew 0.32 V from ss_cold to ff_hot.
+     - Blocking at ss_cold
+     - The kept cell's w - d runs from -0.076 V at ss_cold to +0.172 V at
+       ff_hot, 0.25 V, still with no room at ss_cold.
+     - ``make gate`` prints w, d and w - d at the five points.

@@ -849,3 +849,239 @@ spacing take most of the well, so the p-well would shrink by about a quarter.
 Even a p-well of 2.5 by 3.0 um, below what the guard ring allows, leaves the
 loop at tt in its two-point orbit (section 13), so the loop rows stay open in
 the pending file.
+
+15. Map cell without the isolated p-well
+========================================
+
+The cell was redrawn along the capped-follower plan. M3's body goes to vss,
+so the isolated p-well and its 18 to 21 fF junction leave the output (section
+13). M1's current is capped by M5, an 8:1 mirror of M7, which is fed by M6
+from vb. M4 limits M3's drain current, and the load is M2 in series with the
+rhigh resistor R2. The ladder was rebuilt at the same time. A PMOS diode MD
+(6.3/2) at about 0.45 V over rhigh taps of 25 mV each and a 88 um rhigh tail
+gives 2.01, 1.22 and 3.65 uA at tt, ss_cold and ff_hot, and the select tree
+became transmission gates, because its single NMOS switches could not pass
+taps near 0.7 V. The old ladder's taps lay below 0.1 V, so every PMOS ran at
+full drive and the code hardly moved the limiter.
+
+Each attempt was searched by DC sweeps and loaded steps of scratch copies of
+the netlist through the map gate's own functions (scripts outside the
+project), and the kept sizes then ran through ``make gate``. The following
+table lists the attempts. Sizes not named are those of the row above.
+
+======= ============================================== ==================================================================
+Attempt Sizes                                          Result (code 3 unless named)
+======= ============================================== ==================================================================
+A       Old ladder (vb near 0.05 V). M2 0.62/4.4,      DC gate passes every code at ff_hot, ff 1.08 V 85 C and
+        R2 0.5/37, M1 1.2/0.15, R1 0.5/10, M5 3.28/2,  tt 1.2 V 85 C. At tt the map is chaotic (0.666 nat/cycle,
+        M4 1.44/2, M3 3/0.13, M6 0.26/10, M7 0.41/2    776 mV) but the limiter peaks at 5.88 uA against 3.6 uA, so no
+                                                       code passes the gate there. ss_cold fails (w - d -0.099 V).
+                                                       Loaded step at tt 10.5 mV rms.
+B       M4 at the minimum width, 0.26/2 to 0.26/3,     Limiter 2.8 to 4.1 uA at tt, but its bend falls inside the
+        as a true limiter                              orbit and the chaotic codes move from point to point.
+C       Cap mirror 4 times wider, M5 13.1/2 and        M7 runs in weak inversion and DIBL makes M5 carry 2.4 times its
+        M7 1.64/2, then M5 2.4/4 and M7 0.3/4          ratio, so the limiter rises to 8 to 10 uA. In strong inversion
+                                                       the cap engages before the vertex, lifts the vertex output and
+                                                       the spread collapses.
+D       New ladder. M2 4.3/2 at vb (a saturated        Passes at tt (0.522 nat/cycle, 759 mV, w - d +0.005 V, limiter
+        current source), R2 0.5/33.4, M1 1.04/0.15,    2.74 uA), ff_hot (0.601, 530 mV) and tt 1.2 V 85 C (0.437,
+        R1 0.5/9.8, M5 3.24/2, M4 3.7/2, M6 0.6/2      639 mV). Fails at ff 1.08 V 85 C (spread 473 mV, rarer bit
+                                                       17 %) and ss_cold (-0.379 nat/cycle, w - d -0.145 V). 8 of 10
+                                                       mismatch samples. Every loaded step fails: 38.1, 2.0, 18.7,
+                                                       10.3 and 28.8 mV rms at the five points.
+E       D with M2 6/2 to 12/2 so that it stays in      Periodic at every point for all 12 sizes, w - d 0.44 to 0.66 V.
+        triode, R2 0.5/33.4 to 0.5/46
+F       D with the falling branch at 1.5 and 2 times   Periodic at tt for every variant, because the larger current
+        the current (M2, M1, M5 wider, R1 and R2       through the crossing raises the follower drop.
+        shorter) and M3 3 to 14 um
+G       A's falling branch on the new ladder, M2's     Kept. Passes at four of the five points with its loaded step
+        gate on vss. R1 0.5/8.5, M4 3.4/2, M6 0.65/2   (tables below). ss_cold fails.
+H       G with the falling branch at 1.25 and 1.4      Periodic at tt for M6 0.6/2 to 0.7/2.
+        times the current
+I       30 random draws of G's sizes within 15 %       See the paragraph below the loop figures.
+        (fixed seed), judged with two independent
+        mismatch draws as map I and map II
+======= ============================================== ==================================================================
+
+Attempt D shows why the DC map is not enough. Its loaded step at tt misses the
+map by 105 mV on average for inputs from 0.65 to 0.70 V and by less than
+2 mV below 0.60 V and above 0.70 V. There M2 leaves triode, the branch turns
+into a cliff (slope about -6), and its output resistance rises beyond what
+45 ns can settle. The loop bench on the extracted core at tt (``signoff sim
+signoff/texalo.toml loop --corner tt`` on d86c909) gave 0 bad bits and 727 mV
+but a residual of 48.3 mV rms, so the pair check refused its exponent.
+
+In G, M2's gate is on vss. M2 then stays in triode over the whole orbit
+(0.4 V across it at 3.6 uA at the vertex at tt), so the load is a resistance
+whose value follows the mobility and rises with temperature, and M5's cap
+(4.7 uA at tt) lies above the load's current. R1 was searched from 7 to 10 um
+and M6 from 0.50/2 to 0.80/2. Narrow periodic windows lie between the
+chaotic ones at tt, so many neighbouring sizes pass at ff_hot, ff 1.08 V 85 C
+and tt 1.2 V 85 C but not at tt. The kept sizes were the pair with 10 of 10
+mismatch samples, both shifted maps and the loaded step passing at tt.
+
+The following table gives ``make gate`` at code 3 on 4765235. The loaded step
+carries the drawn core's wiring from ``make core-loads`` on the same commit.
+
+=================== ======== ========= ======== ======== ========= ========= ========= ==========
+Point               Exponent Spread    Rarer    Limiter  w (V)     d (V)     w - d (V) Gate, spec
+                    (nat/    (mV)      bit      (uA)
+                    cycle)
+=================== ======== ========= ======== ======== ========= ========= ========= ==========
+tt                  0.569    722       0.40     2.62     0.386     0.339     +0.047    pass, pass
+ss_cold             -0.838   66        0.00     1.62     0.342     0.418     -0.076    fail, fail
+ff_hot              0.678    544       0.26     4.28     0.412     0.240     +0.172    pass, pass
+ff 1.08 V 85 C      0.563    512       0.33     2.95     0.344     0.233     +0.111    pass, pass
+tt 1.2 V 85 C       0.426    616       0.35     2.75     0.388     0.288     +0.100    pass, pass
+=================== ======== ========= ======== ======== ========= ========= ========= ==========
+
+Both 5 mV shifts of the map pass at tt, ff_hot and tt 1.2 V 85 C. At ff
+1.08 V 85 C the +5 mV shift misses the gate's spread by 2 mV (498 mV) and
+still meets the specification. Code 3 passes in 10 of 10 mismatch samples at
+tt. A neighbouring code passes at ff_hot and ff 1.08 V 85 C (code 4) but not
+at tt, where code 2 gives 170 mV and code 4 is periodic.
+
+The following table gives the loaded steps of the same run.
+
+=================== ========== ========== ======== ======== ======== ======= ========== =========
+Point               Residual   Worst      Exponent Spread   Rarer    Period  Supply     Verdict
+                    rms (mV)   (mV)                (mV)     bit              (uA)
+=================== ========== ========== ======== ======== ======== ======= ========== =========
+tt                  7.0        +22.8      0.746    710      0.48     none    10.86      pass
+ss_cold             3.9        -5.8       -0.097   74       0.00     2       7.25       fail
+ff_hot              4.3        +14.8      0.602    542      0.35     none    17.17      pass
+ff 1.08 V 85 C      7.4        +24.1      0.652    507      0.33     none    12.00      pass
+tt 1.2 V 85 C       9.4        +26.9      0.475    611      0.35     none    11.52      pass
+=================== ========== ========== ======== ======== ======== ======= ========== =========
+
+The falling branch's output resistance from ``.tf`` of the cell on its ladder
+at code 3 (scratch deck) is 195 to 208 kOhm at tt, 242 to 259 kOhm at ss_cold
+and 171 to 179 kOhm at ff_hot. With about 60 fF on the output (table below)
+that is 12 ns at tt and 15 ns at ss_cold, against 11 ns at ss_cold. Attempts
+F and H, which lower it, lose tt. The loaded step settles within 10 mV rms at
+the four chaotic points all the same.
+
+Cause at ss_cold: the follower drop d is 0.418 V against 0.240 V at ff_hot,
+and the falling branch's width w grows only from 0.342 to 0.412 V. No code
+brings w - d above zero at ss_cold (-0.038 V at code 2, -0.076 V at code 3),
+and every ss point of the chaos map fails (section 16). Raising w at ss_cold
+needs a steeper branch, which attempts D and E show the cell cannot settle,
+and lowering d needs M3's body at its source or a wider M3, which attempt F
+and section 10 show moves tt into a periodic window.
+
+The loop bench's ten mismatch samples at tt (clean-clone CI run on
+4765235) are aperiodic in 6 cases, while the gate's own mismatch samples, in
+which both maps share one draw, pass in 10 of 10. Drawing map I and map II
+apart (20 pairs of fixed-seed draws iterated on their DC maps, scratch
+script) gives 15 of 20 aperiodic pairs for G, which agrees with the loop. The
+periodic windows between the chaotic ones at tt cause it. Attempt I searched
+for sizes with fewer windows. Of its 30 draws, 10 passed the gate at tt, and
+the following table gives those with 17 or more aperiodic pairs.
+
+====== ======= ================ =========================== ========================
+Draw   Pairs   Code 3 passes    Loaded step at tt           Loaded step at tt 1.2 V
+       of 20   the gate at                                  85 C
+====== ======= ================ =========================== ========================
+6      20      tt, ff 1.08 V    9.2 mV rms, refused (37 mV) 10.3 mV rms, refused
+               85 C, tt 85 C
+9      18      all but ss_cold  10.8 mV rms, refused (35 mV) 9.8 mV rms, refused
+12     20      tt, ff_hot,      9.2 mV rms, passes          6.2 mV rms, passes
+               tt 85 C
+13     17      all but ss_cold  7.3 mV rms, passes          10.6 mV rms, fails
+16     19      tt, ff_hot,      5.2 mV rms, rarer bit 5 %   4.6 mV rms, rarer bit 0
+               tt 85 C
+20     20      all but ss_cold  10.4 mV rms, refused (38 mV) 9.6 mV rms, refused
+====== ======= ================ =========================== ========================
+
+"Refused" means that a sample missed the map by more than the 30 mV pair
+check, so the step gives no exponent. The draws with fewer windows have a
+steeper falling branch, which the drawn load cannot settle, so none improves
+on G in both respects.
+
+Fix: G is kept. ss_cold stays out of reach after the attempts above and
+those of section 10, and map_gate_corners stays in the pending file.
+
+The following table gives each node's capacitance before and after the
+redraw. Wiring is from ``make core-loads``. The junction is the isolbox of
+section 13. The next cell's input is the range that ``make gate`` prints at
+tt (at most 12.1 fF at the five points after the redraw). A map output drives
+its own wiring, the wiring of the hold node it drives, the 25 fF capacitor and
+the next map's input while its switch is on. The devices' own junctions, the
+resistors' own capacitance and the slicer's input are in the kit's models and
+are not counted here.
+
+=============== ============ ============ ====================
+Node            Before (fF)  After (fF)   Junction before (fF)
+=============== ============ ============ ====================
+hold1           17.9         14.16        none
+hold2           21.8         10.85        none
+vref_held       17.4         13.75        none
+out1            13.3         7.34         18 to 21
+out2            21.1         8.74         18 to 21
+=============== ============ ============ ====================
+
+The next map's input was 7 to 29 fF at tt before and is 4.7 to 10.9 fF after.
+out1 thus drives about 7.3 + 10.9 + 25 + 12.1 = 55 fF and out2 about 8.7 +
+14.2 + 25 + 12.1 = 60 fF, against about 95 fF before. The coupling from out1
+to hold1 fell from 2.01 to 0.12 fF, from out2 to hold2 from 2.05 to 0.21 fF,
+and from hold2 to vb from 5.00 to 0.51 fF (extraction of the first drawn core,
+as in section 14, and ``make core-loads`` on 4765235).
+
+16. Chaos map of the kept cell
+==============================
+
+``make shmoo`` judges code 3 of the kept cell (4765235) on the DC map at
+each process over supply and temperature. The following table gives the
+worst-start exponent, the spread, the rarer bit and the number of starts of 50
+with a period of 8 or fewer, with the gate's verdict and the specification's.
+
+======= ========== ======== ======== =========== ===== ======== ==== ====
+Process Supply (V) Temp (C) Exponent Spread (mV) Bits  Periodic Gate Spec
+======= ========== ======== ======== =========== ===== ======== ==== ====
+ss      1.08       0        -0.838   66          0.00  50       fail fail
+ss      1.08       27       -0.442   117         0.00  50       fail fail
+ss      1.08       55       -0.661   156         0.00  50       fail fail
+ss      1.08       85       -1.327   178         0.00  50       fail fail
+ss      1.20       0        -0.036   64          0.00  50       fail fail
+ss      1.20       27       -0.381   123         0.00  50       fail fail
+ss      1.20       55       -0.839   173         0.00  50       fail fail
+ss      1.20       85       -0.060   202         0.00  0        fail fail
+ss      1.32       0        -0.262   75          0.00  50       fail fail
+ss      1.32       27       -0.395   127         0.00  50       fail fail
+ss      1.32       55       -1.107   186         0.00  50       fail fail
+ss      1.32       85       0.402    216         0.00  0        fail fail
+tt      1.08       0        0.410    227         0.00  0        fail fail
+tt      1.08       27       0.610    677         0.30  0        pass pass
+tt      1.08       55       -0.233   641         0.39  50       fail fail
+tt      1.08       85       0.129    595         0.39  0        fail pass
+tt      1.20       0        -0.077   768         0.41  22       fail fail
+tt      1.20       27       0.585    723         0.37  0        pass pass
+tt      1.20       55       0.577    673         0.36  0        pass pass
+tt      1.20       85       0.412    617         0.35  0        pass pass
+tt      1.32       0        0.629    819         0.29  0        pass pass
+tt      1.32       27       0.377    764         0.35  0        pass pass
+tt      1.32       55       0.487    702         0.34  0        pass pass
+tt      1.32       85       0.620    637         0.32  0        pass pass
+ff      1.08       0        0.594    646         0.39  0        pass pass
+ff      1.08       27       0.543    607         0.40  0        pass pass
+ff      1.08       55       0.558    562         0.34  0        pass pass
+ff      1.08       85       0.547    511         0.31  0        pass pass
+ff      1.20       0        0.733    690         0.36  0        pass pass
+ff      1.20       27       0.731    639         0.32  0        pass pass
+ff      1.20       55       0.671    587         0.31  0        pass pass
+ff      1.20       85       0.602    527         0.31  0        pass pass
+ff      1.32       0        0.657    726         0.35  0        pass pass
+ff      1.32       27       0.742    668         0.29  0        pass pass
+ff      1.32       55       0.711    609         0.29  0        pass pass
+ff      1.32       85       0.633    545         0.25  0        pass pass
+======= ========== ======== ======== =========== ===== ======== ==== ====
+
+Every ff point passes, eight of the twelve tt points pass and no ss point
+passes. At tt the misses are periodic windows (1.08 V at 55 C, 1.2 V at
+0 C), an orbit confined to one band (1.08 V at 0 C, 227 mV) and a weak
+exponent (1.08 V at 85 C, 0.129 nat/cycle, which meets the specification). At
+ss the follower drop exceeds the branch's width at every point, as at
+ss_cold (section 15), and only the two hot points at 1.2 and 1.32 V are
+aperiodic, with a spread near 0.2 V. The cell therefore does not cover tt
+over the whole range either, and no per-die trim applies, because no code
+found at ss passes over its range. The plot is ``doc/shmoo.png``.

@@ -76,9 +76,10 @@ model measures at the worst working corner.
 
 The following table gives the parameters at the design value of H. The RTL
 defaults must equal the generator's output, which a unit test checks. H is set
-well below the model's most-common-value estimate (0.89 bit per bit at tt and
-0.47 at ff_hot, model bench), because the model's bits are correlated
-(section 4). At ss_cold the loop settles at one point, so the source has no
+well below the model's most-common-value estimate (0.920 bit per bit at tt and
+0.561 at ff_hot, model bench in the clean-clone CI run on 4765235), because the
+model's bits are correlated (section 4). At ss_cold the loop has no chaotic
+orbit and every bit is a zero, so the source has no
 entropy there and the test is meant to raise its alarm.
 
 ============ ======= ==================================================
@@ -169,8 +170,9 @@ health.failures        0      0 of 12
 health.unknown_outputs 0      0
 ====================== ====== =======
 
-The healthy stream holds 538,662 ones in 10^6 samples, and its longest run is
-120 samples, against the repetition cutoff of 321. The benches took 28 to 39 s
+The healthy stream holds 475,525 ones in 10^6 samples, and its longest run is
+40 samples, against the repetition cutoff of 321 (``make health`` on the tt
+tables of the map cell with the triode load, written by ``make model-cases``). The benches took 28 to 39 s
 of CPU time.
 
 The planted fault ``tests/faults/apt_count_not_restarted.patch`` keeps the

@@ -181,37 +181,32 @@ model exponent to 0.287 at tt, and at ff_hot one shift ends in a periodic
 orbit.
 
 In the models configuration the transistor loop runs on the extracted
-chaos_core, with the junctions of M3's isolated p-wells added by the bench.
-The following table gives the figures that change, from the clean-clone CI
-run (``bash .ci/run`` on commit b977dba). The DC tables still come from the
-schematic map cell, and the model's exponents moved only with the ladder's
-new select tree. The hold noise deck carries the junctions as well, which
-lowers its sigma. The junctions are sized to the drawn p-well (18 to 21 fF).
+chaos_core. The following table gives the figures of the clean-clone CI run
+(``bash .ci/run`` on commit 4765235), with the map cell's load a triode PMOS
+in series with rhigh and the core redrawn without isolated p-wells (failure
+notes, section 15).
 
 =========================== ======== ======== ========
 Figure                      tt       ss_cold  ff_hot
 =========================== ======== ======== ========
-lyapunov                    0.675    -0.061   0.840
-lyapunov_transistor         0.242    -0.052   0.195
-lyapunov_transistor_sem     0.000    0.000    0.127
-lyapunov_error              0.432    0.009    0.645
-min_entropy                 0.906    0        0.461
-noise_sigma_mv              0.620    0.467    0.652
-offset_lyapunov_min         0.276    -0.081   -0.016
-offset_periodic             0        1        1
+lyapunov                    0.635    -0.834   0.724
+lyapunov_noisy              0.609    -0.845   0.714
+lyapunov_transistor         0.718    0.039    0.676
+lyapunov_transistor_sem     0.027    0.025    0.038
+lyapunov_error              0.083    0.874    0.048
+min_entropy                 0.920    0        0.561
+ones_share                  0.476    0        0.326
+noise_sigma_mv              0.661    0.578    0.712
+offset_lyapunov_min         0.481    -1.092   0.655
+offset_periodic             0        1        0
 =========================== ======== ======== ========
 
-On the extracted core the loop settles into a two-point orbit at tt, whose
-DC slopes give 0.242 nat/cycle although the orbit is periodic, and at ff_hot
-it keeps its spread but its exponent lies 0.645 nat/cycle below the model's
-(failure notes, sections 12 to 14). So the agreement row misses by more
-there. The
-model is not changed to follow the transistors, because its tables must be
-the DC sweep.
-
-The min-entropy of the model at tt rests on its merged orbit. The transistor
-loop's 22% ones at tt would give a most-common-value min-entropy of about
-0.36 bit/bit over a long record.
+The model now meets the agreement row at tt and ff_hot. At ss_cold the model
+settles at one point, while the transistor loop stays on a 69 mV orbit whose
+DC slopes give 0.039 nat/cycle, so the row misses there by 0.874. The design
+check passes at tt and ff_hot and fails at ss_cold. The model is not changed
+to follow the transistors, because its tables must be the DC sweep. The
+min-entropy is the most-common-value estimate alone.
 
 5. Codes and corners
 ====================
@@ -228,18 +223,19 @@ The following table gives the model exponent (nat/cycle) of each code over
 those 300 cycles, from the run plotted above. A period of 8 or fewer is given
 in parentheses.
 
-===== ====== ========== ==========
-Code  tt     ss_cold    ff_hot
-===== ====== ========== ==========
-0     0.269  -0.068 (1)  0.051
-1     0.396  -0.057 (1)  0.803
-2     0.576  -0.056 (1)  0.500
-3     0.639  -0.061 (1)  0.866
-4     0.492  -0.070 (1)  -0.091 (7)
-5     0.493  -0.081 (1)  0.704
-6     0.318  -0.092 (1)  -1.546 (3)
-7     -0.028 -0.106 (1)  -0.422 (3)
-===== ====== ========== ==========
+===== =========== =========== ===========
+Code  tt          ss_cold     ff_hot
+===== =========== =========== ===========
+0     -2.773 (1)  -1.445 (1)  -2.676 (1)
+1     -0.362 (1)  -0.191 (1)  -1.575 (1)
+2     0.155       -0.684 (2)  0.700
+3     0.557       -0.838 (2)  0.711
+4     -1.056 (2)  -2.450 (1)  0.731
+5     -0.014 (4)  -4.330 (1)  -0.270 (4)
+6     0.391       -4.197 (1)  0.787
+7     0.464       -3.460 (1)  0.959
+===== =========== =========== ===========
 
-At ss_cold every code settles to one point, so the model there gives a
-negative exponent and a constant bit.
+At ss_cold every code settles to one point or a period of 2, so the model
+there gives a negative exponent. At tt only codes 2, 3, 6 and 7 are
+aperiodic, and codes 2, 6 and 7 keep to one band (all ones).

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vb_ladder  diode-referenced tap ladder and select tree} -700 -420 0 0 0.4 0.4 {}
-T {MD 6.3/2: about 0.45 V at 2 uA, same length as M2, M4 and M6, which mirror it} -700 -380 0 0 0.2 0.2 {}
+T {MD 6.3/2: about 0.45 V at 2 uA, same length as M4 and M6, which mirror it} -700 -380 0 0 0.2 0.2 {}
 T {R0-R6 rhigh 0.5/3.7: 25 mV a tap at 2 uA} -700 -360 0 0 0.2 0.2 {}
 T {RB rhigh 0.5/88: sets the ladder current near 2 uA at tt, which follows rhigh as the map cells' R1 and R2 do} -700 -340 0 0 0.2 0.2 {}
 T {CD cmim 15x15 (340 fF): holds vb against the map cells' gate kick} -700 -320 0 0 0.2 0.2 {}

@@ -26,7 +26,7 @@ csel2   sel2 0 20f
 * ------------------------------------------------------------------------------
 xdut    sel0 sel1 sel2 vb vdd 0 vb_ladder
 
-* vb drives M2 and M4 of both map cells, inputs held at mid-supply
+* vb drives M4 and M6 of both map cells, inputs held at mid-supply
 vinput  input_source 0 pwl(0 0 {tramp} {vdd/2})
 rinput  input_source input 1k
 xmap1   input out1 vb vdd 0 map_cell

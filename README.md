@@ -1,6 +1,8 @@
 # Texalo
 
-Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with an M2 PMOS load at vb, in parallel with a wide M3 source follower whose drain is fed through an M4 PMOS limiter at the same vb, which caps the crossbar current near 3 uA. M1 carries a source resistor, so that its current stays within what M2 and M4 supply. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a diode-referenced rhigh ladder with three select pins sets vb.
+Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with source resistor R1 and a load of M2, a PMOS in triode with its gate on vss, in series with the rhigh resistor R2. M5, an 8:1 mirror fed from vb, caps M1's current, and a wide M3 source follower in parallel has its drain fed through an M4 PMOS limiter at vb, which caps the crossbar current near 3 uA. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a ladder of rhigh taps under a PMOS diode, with three select pins, sets vb.
+
+On the drawn core the loop is chaotic at tt and ff_hot with 0 bad bits, and every row of the specification is met at both except the aperiodic row, because four of the ten mismatch samples at tt fall into short periods, and the stretch row min_entropy at ff_hot. The loop is not chaotic at ss_cold, nor anywhere in the ss process, because there the follower's drop exceeds the width of the falling branch, so every bit at ss_cold is a zero. The IP is therefore not signed off.
 
 ## 1. Block diagram
 
@@ -36,38 +38,40 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it
 
 ## 2. Results
 
-The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4). Its figures come from the clean-clone CI run (`bash .ci/run`, HOME empty, on commit b977dba). In that run chaos_core is the netlist that Magic extracts from the drawn core, with the junctions of M3's isolated p-wells added by the benches, and the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
+The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI run on commit 4765235 (`bash .ci/run`, HOME empty). Only SIGNOFF PASS is signed off.
+
+The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4), and its figures come from that run. chaos_core is the netlist that Magic extracts from the drawn core, while the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, bad bits of 300 | 0 | 300 | | | extracted | open |
-| function, bad bits of 300 | 0 | 300 | 300 | 0 | extracted | open |
-| lyapunov (nat/cycle) | 0.05 or more | 0.242 | -0.052 | 0.195 | extracted | open |
-| spread of out_1 (mV) | 400 or more | 178 | 0.06 | 469 | extracted | open |
-| aperiodic, share of 10 samples | 0.9 or more | 0 of 10 | | | extracted | open |
-| startup_zero (mV) | 100 or more | 296 | 2.8 | 426 | extracted | open |
-| startup_supply (mV) | 100 or more | 178 | 0.7 | 435 | extracted | open |
-| bias_startup, ladder current (uA) | 1.0 or more | 1.70 | 1.13 | 2.27 | schematic | met |
-| offset sigma, 30 samples (mV) | 15 or less | 10.2 | 9.5 | 10.8 | extracted | met |
-| power (uW) | 30 or less | 11.8 | | | extracted | met |
-| model_lyapunov (nat/cycle) | 0.1 or less | 0.432 | 0.009 | 0.645 | model, extracted | open |
-| min_entropy, stretch (bit/bit) | 0.9 or more | 0.906 | 0 | 0.461 | model | printed |
+| function_tt, bad bits of 300 | 0 | 0 | | | extracted | met |
+| function, bad bits of 300 | 0 | 0 | 300 | 0 | extracted | open |
+| lyapunov (nat/cycle) | 0.05 or more | 0.718 | 0.039 | 0.676 | extracted | open |
+| spread of out_1 (mV) | 400 or more | 683 | 69 | 509 | extracted | open |
+| aperiodic, share of 10 samples | 0.9 or more | 0.6 | | | extracted | open |
+| startup_zero (mV) | 100 or more | 680 | 85 | 140 | extracted | open |
+| startup_supply (mV) | 100 or more | 479 | 49 | 483 | extracted | open |
+| bias_startup, ladder current (uA) | 1.0 or more | 2.01 | 1.22 | 3.65 | schematic | met |
+| offset sigma, 30 samples (mV) | 15 or less | 10.0 | 8.8 | 11.6 | extracted | met |
+| power (uW) | 30 or less | 14.9 | | | extracted | met |
+| model_lyapunov (nat/cycle) | 0.1 or less | 0.083 | 0.874 | 0.048 | model, extracted | open |
+| min_entropy, stretch (bit/bit) | 0.9 or more | 0.920 | 0 | 0.561 | model | printed |
 | health_bench, failures | 0 | 0 | | | Icarus | met |
 | health_reset, unknown outputs | 0 | 0 | | | Icarus | met |
 | health_route, violations | 0 | 0 | | | stock flow | met |
 | health_setup, slack (ns) | 0 or more | 43.03 | | | stock flow | met |
 | health_hold, slack (ns) | 0 or more | 0.133 | | | stock flow | met |
-| core_spread, core alone (mV) | 400 or more | 317 | 99 | 475 | extracted | open |
+| core_spread, core alone (mV) | 400 or more | 702 | 168 | 535 | extracted | open |
 
-All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
+min_entropy is the most-common-value estimate of NIST SP 800-90B, section 6.3.1, alone, which measures the bias of the bits and not their correlation. All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
 
-On the extracted core, with the junctions, the loop settles into a two-point orbit at tt with every bit a one, and at ss_cold it settles at one point. At ff_hot it is chaotic and gives 0 bad bits with 74 ones. The junctions are sized to the drawn p-well (18 to 21 fF). Sized to the ring's outer box, as in the CI run on 2d1c341, they cost the loop its exponent at ff_hot (-0.290 nat/cycle, failure notes, section 13). The lyapunov row is defined on the DC map's slopes at the visited samples, so the two-point orbit at tt, which lies on steep parts of the map, still gives 0.242 nat/cycle there. Without the junctions, the drawn core's LVS schematic (no wire loads inside the core) gives 0 bad bits, 0.631 nat/cycle and 437 mV at tt, with a residual of 20.5 mV rms (`signoff sim signoff/texalo.toml loop --corner tt --schematic`, before the benches added the junctions). The cause and the checks that narrowed it down are in the failure notes, sections 12 to 14. At its steepest point the falling branch of map II cannot settle on the about 95 fF that each map output drives on the extracted core, and R1, which keeps M1's current within what M2 and the limiter supply, bounds its transconductance, so the output's capacitance would have to fall to about 50 fF (section 14). The loop bench of the CI run also gives a residual against the DC map of 58.4 mV rms at tt, 2.3 mV at ss_cold and 35.8 mV at ff_hot, and of the ten period samples at tt nine settle into a period of 2 and one into a period of 4.
+The loop bench also prints its residual against the DC map, 11.8 mV rms at tt, 4.9 mV at ss_cold and 10.3 mV at ff_hot, against a budget of 10 mV, and the least time from the slicer's decision to ph2 rising, 0.22, 0.43 and 0.51 ns. At ss_cold the loop stays on a 69 mV orbit with hold1 below mid-supply. Of the ten mismatch samples at tt, four settle into periods of 2, 5, 6 and 2. The map's chaotic windows at tt lie between narrow periodic ones, and the two cells' mismatch moves them apart (failure notes, section 15).
 
-The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. `/usr/bin/time -f "%U user %S sys" signoff sim signoff/texalo.toml loop --corner C` gave 270 s of CPU time at tt, 251 s at ss_cold and 242 s at ff_hot on commit 2d1c341 (user plus system time), each run alone on an otherwise idle machine, against a budget of 5 minutes, once the ladder's select tree moved to single NMOS switches (failure notes, section 9). On commit b977dba, under the same conditions, two series gave 310, 303 and 326 s, then 337, 320 and 268 s. Their Newton iterations (384, 373 and 394 thousand) lie within 1.2 % of the earlier runs, so the bench's work did not change, but the CPU time per iteration on this machine varied by up to 35 % from run to run, and a short reference deck took 7.0 to 12.1 s. The budget is therefore not met reliably and stays listed in `signoff/pending`. The whole-circuit benches force time points every 0.2 ns across the slicer's reset. A longer step there can leave Newton at kilovolts on the slicer's output latch, where the PSP model returns NaN, and ngspice restarts every shorter step from that iterate until the run stops (failure notes, section 8).
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. In the CI run its transient took 264, 250 and 261 s at tt, ss_cold and ff_hot (ngspice's elapsed time, 387, 376 and 395 thousand Newton iterations), against a budget of 5 minutes. On commit b977dba, runs alone on an idle machine with about the same iterations took 268 to 337 s, because the CPU time per iteration on this machine varied by up to 35 % from run to run, so the budget is not met reliably and stays listed in `signoff/pending`. The whole-circuit benches force time points every 0.2 ns across the slicer's reset. A longer step there can leave Newton at kilovolts on the slicer's output latch, where the PSP model returns NaN, and ngspice restarts every shorter step from that iterate until the run stops (failure notes, section 8).
 
-The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code and corner, and ten mismatch samples of the default code at tt. Code 3 passes at tt (0.577 nat/cycle for the worst of 50 starts, 660 mV spread, 3.14 uA limiter peak) and at ff_hot, no code passes at ss_cold, and code 3 passes in 8 of 10 mismatch samples, against 3 of 10 before the ladder's select tree changed. The nominal cell did not move, so this is read as a different draw of the samples and not as a gain. The gate also prints the cell's input capacitance with its Miller term, 7 to 29 fF at tt against the 25 fF hold capacitor. Four families of sizings were tried for one code at every corner, and none keeps the loop chaotic at ss_cold (failure notes, section 10). The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), and the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`).
+The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code at five points (the three corners, ff at 1.08 V 85 C and tt at 1.2 V 85 C), prints w, d and w - d with the verdict against the specification's limits beside its own, and runs a loaded step of the two-cell loop with the drawn core's wiring (`benches/core_loads.spice`) at each point. On 4765235 code 3 passes with its loaded step at four points (tt 0.569 nat/cycle, 722 mV, limiter 2.62 uA, step residual 7.0 mV rms), both 5 mV shifts of the map pass at tt, and code 3 passes in 10 of 10 mismatch samples at tt. It fails at ss_cold (w - d -0.076 V), where no code passes, and has no passing neighbour at tt. The attempts behind the cell, and the chaos map over process, supply and temperature (`make shmoo`, every ff point and eight of twelve tt points pass, no ss point), are in the failure notes, sections 15 and 16. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`), and the chaos map in `doc/shmoo.png`.
 
-The CI run took 14 min 39 s of wall time and 4650 s (78 min) of CPU time on 8 cores.
+The CI run took CI_WALL of wall time and CI_CPU of CPU time on 8 cores.
 
 ## 3. Layout
 
@@ -77,7 +81,7 @@ chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` write
 
 The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The script reads every width and length of the map cell from `build/netlist/map_cell.spice` when it runs, so a resized schematic needs only `make netlist layout`. The map cell's two rhigh resistors hang below its rows as combs of segments in series. `make core-loads` extracts the GDS, rewrites `benches/core_loads.spice` (the drawn core's wiring on the hold and output nodes, which the map gate's loaded step adds) and prints the couplings of each map's output to its own input and of hold2 to vb.
 
-`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 129.2 x 63.1 um (8156 um2) and carries 271 fF of extracted wiring capacitance. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um). The isolated p-well's junction to its NWell ring (18 to 21 fF from vout to vdd, the kit's isolbox sized to the drawn p-well of 2.7 by 6.5 um) is not extracted, so every bench that simulates chaos_core adds it (`python/texalo/junctions.py`). Without it the loop was chaotic at tt on the schematic, and with it the loop is not (failure notes, section 13).
+`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 59.9 x 76.4 um (4577 um2), and `make core-loads` finds 257.9 fF of extracted wiring capacitance in it. Each map output drives about 55 to 60 fF with its hold capacitor and the next map's input, and couples 0.12 and 0.21 fF to its own input (failure notes, section 15). Every NMOS sits in the substrate, so the core has no isolated p-well and no junction beyond what Magic extracts. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um).
 
 ## 4. Model and health test
 
@@ -97,7 +101,7 @@ The tests build the netlists and the drawn core, run the unit tests and the map 
 
     make test
 
-`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints. The map gate's failure passes `make` only while its row map_gate_corners stands in that file. Outside CI, `make crossings` runs the block benches at the crossings of the ranges, `make bifurcation` draws the model's plots, `make model-cases` writes the tt tables that the health bench reads, and `make health` and `make health-flow` run the health test's benches alone.
+`bash .ci/run` calls `make test`. Open items are listed in `signoff/pending`, which the test command prints. The map gate's failure passes `make` only while its row map_gate_corners stands in that file. Outside CI, `make crossings` runs the block benches at the crossings of the ranges, `make shmoo` maps the default code's DC gate over process, supply and temperature, `make bifurcation` draws the model's plots, `make model-cases` writes the tt tables that the health bench reads, and `make health` and `make health-flow` run the health test's benches alone.
 
 ## 6. Documents
 

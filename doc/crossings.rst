@@ -67,35 +67,28 @@ The start-up bench ramps the supply from 0 V to the case supply in 1 us and
 reads the ladder at 3 us, 2 us after the ramp ends. It sets no initial
 condition, so the transient starts from the operating point at 0 V, which is
 the zero state. The select pins hold code 3 through 1 kOhm from the ramping
-supply, and vb drives M2 and M4 of two map cells and 5 fF of wire. The ladder
+supply, and vb drives M4 and M6 of two map cells and 5 fF of wire. The ladder
 current is taken as the drain current of the diode-connected top device XMD,
 which feeds the resistor string alone. The same deck is the bench of the
-bias_startup row in the sign-off configuration, where it gives 1.70 uA at tt,
-1.13 uA at ss_cold and 2.27 uA at ff_hot.
+bias_startup row in the sign-off configuration, where it gives 2.01 uA at tt,
+1.22 uA at ss_cold and 3.65 uA at ff_hot (clean-clone CI run on 4765235).
 
 3. Results
 ==========
 
-The comparator, switch and bias rows below were made by ``make setup netlist``
-and ``make crossings`` on the sources of the commit that added this document
-(1183 s of CPU time, 642 s of wall time, two simulations at once, one ngspice
-thread each). The gate and non-overlap rows were made again after the strobe
-moved onto ph1_late and the gate took its conditions for every corner, by
-``make crossings BLOCKS="gate nonoverlap"`` on the sources of the commit that
-changed this paragraph (382 s of CPU time, 240 s of wall time). The bias rows
-were made again after the ladder's select tree moved to single NMOS switches,
-by ``make crossings BLOCKS=bias`` on the sources of the commit that changed
-this sentence (7 s of CPU time), and gave the same ladder currents.
+The table below was made by ``make crossings`` on the sources of 4765235, the
+map cell with the triode load and the ladder under a PMOS diode (979 s of CPU
+time, 555 s of wall time, two simulations at once, one ngspice thread each).
 
 ========== =========== ====== ===================================================
 Block      Case        Result Figures
 ========== =========== ====== ===================================================
-gate       tt          fail   passing codes 3 5
-gate       ff_1v08_85c fail   passing codes none
-gate       ss_1v32_85c fail   passing codes none
-gate       ff_1v32_0c  fail   passing codes 0 1 2
-gate       ss_bcs_27c  fail   passing codes none
-gate       ff_wcs_27c  fail   passing codes none
+gate       tt          fail   passing codes 3
+gate       ff_1v08_85c fail   passing codes 5
+gate       ss_1v32_85c fail   passing codes 2
+gate       ff_1v32_0c  pass   passing codes 3 4
+gate       ss_bcs_27c  fail   sweep failed (singular matrix warning)
+gate       ff_wcs_27c  pass   passing codes 3 4 5
 comparator tt          pass   decides in 0.38 ns, out 0.53 ns
 comparator ff_1v08_85c pass   decides in 0.40 ns, out 0.53 ns
 comparator ss_1v32_85c pass   decides in 0.40 ns, out 0.57 ns
@@ -114,12 +107,12 @@ tgate      ss_1v32_85c pass   ron 12.1 kOhm, settles to 0.88 mV, pedestal 0.97 m
 tgate      ff_1v32_0c  pass   ron 5.6 kOhm, settles to 0.72 mV, pedestal 1.05 mV
 tgate      ss_bcs_27c  pass   ron 32.4 kOhm, settles to 1.06 mV, pedestal 0.95 mV
 tgate      ff_wcs_27c  pass   ron 7.5 kOhm, settles to 1.08 mV, pedestal 0.92 mV
-bias       tt          pass   ladder 1.70 uA
-bias       ff_1v08_85c pass   ladder 1.42 uA
-bias       ss_1v32_85c pass   ladder 1.73 uA
-bias       ff_1v32_0c  pass   ladder 2.47 uA
-bias       ss_bcs_27c  pass   ladder 1.56 uA
-bias       ff_wcs_27c  pass   ladder 1.85 uA
+bias       tt          pass   ladder 2.01 uA
+bias       ff_1v08_85c pass   ladder 2.15 uA
+bias       ss_1v32_85c pass   ladder 2.54 uA
+bias       ff_1v32_0c  pass   ladder 2.27 uA
+bias       ss_bcs_27c  pass   ladder 2.45 uA
+bias       ff_wcs_27c  pass   ladder 1.74 uA
 ========== =========== ====== ===================================================
 
 The comparator's decision time is the time from the strobe to the split of its
@@ -132,17 +125,17 @@ after the strobe in these cases, while the non-overlap bench of the same case
 puts ph2 1.27 to 2.08 ns after the strobe, so the decision fits the gap
 everywhere.
 
-The benches take about 28 s (comparator), 57 s (nonoverlap), 101 s (tgate),
+The benches take about 30 s (comparator), 44 s (nonoverlap), 82 s (tgate),
 2 s (bias) and 7 s (map gate) of CPU time per case.
 
 4. Failures
 ===========
 
-The map gate fails in every case, tt included, because code 3 has no passing
-neighbour there (code 2 has too few of one bit value and code 4 too little
-exponent). Every other block works in every case. The map gate's failure at
-the sign-off corners is listed in the pending file, and its cause is given in
-the failure notes (section 10).
+The map gate fails in four cases, tt included, and passes at ff_1v32_0c and
+ff_wcs_27c. Every other block works in every case. At tt code 3 passes but
+has no passing neighbour (code 2 keeps to one band and code 4 is periodic).
+The map gate's failure at the sign-off corners is listed in the pending file,
+and its cause is given in the failure notes (sections 15 and 16).
 
 The following table gives the map gate's figures for code 3 where it fails on
 code 3 itself, each for the worst of 50 starts.
@@ -150,17 +143,17 @@ code 3 itself, each for the worst of 50 starts.
 ============ ============= ================ ====== =============== =========
 Case         Passing codes Exponent, code 3 Spread Periodic starts Bit share
 ============ ============= ================ ====== =============== =========
-ff_1v08_85c  none          -1.649           394 mV 50              0.32
-ss_1v32_85c  none          0.416            154 mV 0               0.00
-ff_1v32_0c   0 to 2        0.522            494 mV 0               0.15
-ss_bcs_27c   none          -3.872           0 mV   50              0.00
-ff_wcs_27c   none          0.222            129 mV 0               0.00
+ff_1v08_85c  5             0.399            121 mV 0               0.00
+ss_1v32_85c  2             0.284            220 mV 0               0.00
 ============ ============= ================ ====== =============== =========
 
-At ff_1v08_85c code 3 falls into a periodic orbit from every start. At
-ss_1v32_85c and ff_wcs_27c it keeps a positive exponent, but its spread is too
-small and hold1 shows one bit value only. At ss_bcs_27c every code settles to a
-fixed point. At ff_1v32_0c code 3 misses the spread by 6 mV and the bit share.
+At ff_1v08_85c and ss_1v32_85c code 3 keeps a positive exponent, but the
+orbit stays in one band, so hold1 shows one bit value only. ff_1v08_85c is the
+typical-passive twin of the gate's own point ff 1.08 V 85 C, where code 3
+passes with bcs resistors and capacitors. At ss_bcs_27c the DC sweep ran to
+its end, but ngspice warned of a singular matrix on an internal node of R2
+in map 3 during a gmin step, and the runner counts any such warning as a
+failed simulation, so that case has no verdict.
 
 5. Rerunning
 ============

@@ -262,7 +262,9 @@ is an estimate, and the false-alarm rate of the test on the model's stream is
 not measured. At ss_cold the source has no entropy and the test raises its
 alarm, as it must.
 
-The following table gives the health test's rows from the same run.
+The following table gives the health test's rows from the clean-clone CI
+run on fefdf58, whose health bench reads the tt tables of the map cell with
+the triode load.
 
 ======================= ========= =================================================
 Row                     Limit     Result

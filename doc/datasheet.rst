@@ -301,8 +301,9 @@ function                        300 bad bits at ss_cold, every bit a zero; 0 at 
 lyapunov, spread                0.039 nat/cycle and 69 mV at ss_cold; met at tt and ff_hot
 aperiodic                       6 of 10 mismatch samples aperiodic at tt
 startup_zero, startup_supply    85 and 49 mV at ss_cold; met at tt and ff_hot
-model_lyapunov                  0.874 at ss_cold, where the model settles at one point; met
-                                at tt (0.083) and ff_hot (0.048)
+model_lyapunov                  0.874 at ss_cold, where the model settles at one point, a
+                                regression of the triode-load cell (0.009 before); met at
+                                tt (0.083) and ff_hot (0.048)
 core_spread                     168 mV at ss_cold; met at tt (702 mV) and ff_hot (535 mV)
 map gate at every point         code 3 passes at four of five points, none at ss_cold, and
                                 has no neighbour at tt (section 5)

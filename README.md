@@ -63,7 +63,7 @@ The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G
 | health_hold, slack (ns) | 0 or more | 0.133 | | | stock flow | met |
 | core_spread, core alone (mV) | 400 or more | 702 | 168 | 535 | extracted | open |
 
-min_entropy is the most-common-value estimate of NIST SP 800-90B, section 6.3.1, alone, which measures the bias of the bits and not their correlation. All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
+model_lyapunov at ss_cold is a regression of the triode-load cell (4765235). It was met there before (0.009), when model and loop both settled at one point, and now the loop stays on a 69 mV orbit while the model settles. min_entropy is the most-common-value estimate of NIST SP 800-90B, section 6.3.1, alone, which measures the bias of the bits and not their correlation. All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
 
 The loop bench also prints its residual against the DC map, 11.8 mV rms at tt, 4.9 mV at ss_cold and 10.3 mV at ff_hot, against a budget of 10 mV, and the least time from the slicer's decision to ph2 rising, 0.22, 0.43 and 0.51 ns. At ss_cold the loop stays on a 69 mV orbit with hold1 below mid-supply. Of the ten mismatch samples at tt, four settle into periods of 2, 5, 6 and 2. The map's chaotic windows at tt lie between narrow periodic ones, and the two cells' mismatch moves them apart (failure notes, section 15).
 

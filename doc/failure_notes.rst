@@ -978,20 +978,20 @@ periodic windows between the chaotic ones at tt cause it. Attempt I searched
 for sizes with fewer windows. Of its 30 draws, 10 passed the gate at tt, and
 the following table gives those with 17 or more aperiodic pairs.
 
-====== ======= ================ =========================== ========================
-Draw   Pairs   Code 3 passes    Loaded step at tt           Loaded step at tt 1.2 V
-       of 20   the gate at                                  85 C
-====== ======= ================ =========================== ========================
-6      20      tt, ff 1.08 V    9.2 mV rms, refused (37 mV) 10.3 mV rms, refused
+====== ======= ================ ============================= ========================
+Draw   Pairs   Code 3 passes    Loaded step at tt             Loaded step at tt 1.2 V
+       of 20   the gate at                                    85 C
+====== ======= ================ ============================= ========================
+6      20      tt, ff 1.08 V    9.2 mV rms, refused (37 mV)   10.3 mV rms, refused
                85 C, tt 85 C
-9      18      all but ss_cold  10.8 mV rms, refused (35 mV) 9.8 mV rms, refused
-12     20      tt, ff_hot,      9.2 mV rms, passes          6.2 mV rms, passes
+9      18      all but ss_cold  10.8 mV rms, refused (35 mV)  9.8 mV rms, refused
+12     20      tt, ff_hot,      9.2 mV rms, passes            6.2 mV rms, passes
                tt 85 C
-13     17      all but ss_cold  7.3 mV rms, passes          10.6 mV rms, fails
-16     19      tt, ff_hot,      5.2 mV rms, rarer bit 5 %   4.6 mV rms, rarer bit 0
+13     17      all but ss_cold  7.3 mV rms, passes            10.6 mV rms, fails
+16     19      tt, ff_hot,      5.2 mV rms, rarer bit 5 %     4.6 mV rms, rarer bit 0
                tt 85 C
-20     20      all but ss_cold  10.4 mV rms, refused (38 mV) 9.6 mV rms, refused
-====== ======= ================ =========================== ========================
+20     20      all but ss_cold  10.4 mV rms, refused (38 mV)  9.6 mV rms, refused
+====== ======= ================ ============================= ========================
 
 "Refused" means that a sample missed the map by more than the 30 mV pair
 check, so the step gives no exponent. The draws with fewer windows have a

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from texalo import loop                              # noqa: E402
 from texalo.holdcaps import placeholders             # noqa: E402
-from texalo.lyapunov import estimate, pair_residuals  # noqa: E402
+from texalo.lyapunov import estimate, pair_residuals, residual_summary  # noqa: E402
 from texalo.maptable import MapTable                 # noqa: E402
 from texalo.records import DataError, Record         # noqa: E402
 from texalo.spicerun import run_deck                 # noqa: E402
@@ -41,9 +41,10 @@ def figures(folder, vdd):
     try:
         result = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK)
     except DataError as error:
-        residual = np.concatenate(pair_residuals(hold1[:CYCLES + 1], hold2[:CYCLES], table, table))
-        show("residual_rms_mv", 1e3 * float(np.sqrt(np.mean(residual**2))))
-        show("residual_max_mv", 1e3 * float(np.max(np.abs(residual))))
+        rms, worst = residual_summary(np.concatenate(
+            pair_residuals(hold1[:CYCLES + 1], hold2[:CYCLES], table, table)))
+        show("residual_rms_mv", 1e3 * rms)
+        show("residual_max_mv", 1e3 * abs(worst))
         print(f"lyapunov: refused: {error}", file=sys.stderr)
         return
     for name in ("lyapunov", "lyapunov_sem", "residual_rms_mv", "residual_max_mv",

@@ -415,3 +415,14 @@ def test_verdict_needs_the_loaded_step_at_every_point():
         passed, lines = mapgate.verdict(passing, ALL_PASS, default=3, steps=steps)
         assert not passed
         assert lines[-1] == "map gate: fail"
+
+
+def test_verdict_needs_both_shifted_maps_at_every_point():
+    passing = {"tt": {3, 4}, "ff_hot": {2, 3}}
+    steps = {"tt": True, "ff_hot": True}
+    assert mapgate.verdict(passing, ALL_PASS, default=3, steps=steps,
+                           shifts={"tt": True, "ff_hot": True})[0]
+    for shifts in ({"tt": True, "ff_hot": False}, {"tt": True}):
+        passed, lines = mapgate.verdict(passing, ALL_PASS, default=3, steps=steps, shifts=shifts)
+        assert not passed
+        assert "ff_hot     shifted maps fail" in lines

@@ -47,6 +47,7 @@ def estimate(hold_one, hold_two, map_one, map_two, cycles, tolerance):
     # Pair check
     residual_one, residual_two = pair_residuals(h1, h2, map_one, map_two)
     residuals = np.concatenate([residual_one, residual_two])
+    rms, _ = residual_summary(residuals)
     worst = int(np.argmax(np.abs(residuals)))
     if abs(residuals[worst]) > tolerance:
         stage, cycle = ("map I", worst) if worst < cycles else ("map II", worst - cycles)
@@ -69,8 +70,8 @@ def estimate(hold_one, hold_two, map_one, map_two, cycles, tolerance):
         lyapunov_sem=float(block_means.std(ddof=1) / np.sqrt(BLOCKS)),
         lyapunov_map_one=float(terms_one.mean()),
         lyapunov_map_two=float(terms_two.mean()),
-        residual_rms_mv=float(np.sqrt(np.mean(residuals**2))) * 1e3,
-        residual_max_mv=float(np.max(np.abs(residuals))) * 1e3,
+        residual_rms_mv=rms * 1e3,
+        residual_max_mv=abs(float(residuals[worst])) * 1e3,
         residual_bin_worst_mv=float(np.fmax(worst_bin(h1[:-1], residual_one),
                                             worst_bin(h2, residual_two))) * 1e3,
         cycles=cycles,
@@ -92,6 +93,12 @@ def pair_residuals(hold_one, hold_two, map_one, map_two):
     """h2(n) less f_I(h1(n)), and h1(n+1) less f_II(h2(n)), over every sample given."""
     h1, h2 = checked_pairs(hold_one, hold_two)
     return h2 - map_one.value(h1[:-1]), h1[1:] - map_two.value(h2)
+
+
+def residual_summary(residuals):
+    """rms and the signed residual of largest magnitude, both in V."""
+    worst = residuals[int(np.argmax(np.abs(residuals)))]
+    return float(np.sqrt(np.mean(residuals**2))), float(worst)
 
 
 def worst_bin(inputs, residuals):

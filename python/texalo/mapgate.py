@@ -152,11 +152,12 @@ def judge(table, code, vdd, corner, limiter_peak):
                       c, low, top, limiter_peak, passed, knee(table, c))
 
 
-def verdict(passing, mismatch, default=DEFAULT_CODE, steps=None):
+def verdict(passing, mismatch, default=DEFAULT_CODE, steps=None, shifts=None):
     """Default code and a neighbour at every point, the mismatch samples, and the loaded step.
 
-    steps, where given, maps each point to its loaded step's verdict, and a
-    point without one fails. Without steps the DC part alone is judged.
+    steps and shifts, where given, map each point to its loaded step's verdict
+    and to that of both 5 mV shifts of the default code's map, and a point
+    without one fails. Without them the DC part alone is judged.
     """
     lines, passed = [], True
     for corner, codes in passing.items():
@@ -171,6 +172,11 @@ def verdict(passing, mismatch, default=DEFAULT_CODE, steps=None):
             ok = steps.get(corner) is True
             passed &= ok
             lines.append(f"{corner:10s} loaded step {'pass' if ok else 'fail'}")
+    if shifts is not None:
+        for corner in passing:
+            ok = shifts.get(corner) is True
+            passed &= ok
+            lines.append(f"{corner:10s} shifted maps {'pass' if ok else 'fail'}")
     good = sum(mismatch)
     passed &= len(mismatch) == len(MISMATCH_SEEDS) and good >= MIN_MISMATCH
     lines.append(f"mismatch at tt: default code {default} passes {good} of {len(mismatch)} samples "
@@ -267,8 +273,8 @@ def input_capacitance(folder):
     return pairs
 
 
-def mismatch_sample(root, corner, seed, folder):
-    """The loop bench's own map deck, at the bench's select code."""
+def default_code_result(root, corner, folder, seed=None):
+    """The loop bench's own map deck at the bench's select code, with mismatch where seeded."""
     simulate(root, folder, "loop_map.sp", corner_header(corner, seed))
     map_table, peak = table(folder / "map.dat", "v(map_out)", "xmap", DEFAULT_CODE)
     return judge(map_table, DEFAULT_CODE, corner["vdd"], corner["name"], peak)
@@ -293,7 +299,7 @@ def gate_corner(root, corner, folder):
 def mismatch_line(root, corner, seed, folder):
     """Verdict and printed line of one mismatch sample; a failed ngspice run is raised."""
     try:
-        r = mismatch_sample(root, corner, seed, folder)
+        r = default_code_result(root, corner, folder, seed)
     except DataError as error:
         if "ngspice failed" in str(error):
             raise
@@ -311,8 +317,8 @@ def points(root, limits):
 
 
 def dc_lines(root, corner, folder):
-    """Printed lines and passing codes of one point's DC sweep, shifts included."""
-    lines, passing = [], set()
+    """Printed lines, passing codes and the shifts' verdict of one point's DC sweep."""
+    lines, passing, shifts_passed = [], set(), True
     name = corner["name"]
     sweeps = sweep(root, corner, folder)
     for code, r in enumerate(judged(sweeps, corner)):
@@ -326,14 +332,17 @@ def dc_lines(root, corner, folder):
     for shift in (TABLE_SHIFT, -TABLE_SHIFT):
         label = f"{name} {1e3 * shift:+.0f}mV"
         try:
-            lines.append(describe(label, judge(shifted(map_table, shift), DEFAULT_CODE,
-                                               corner["vdd"], name, peak)))
+            r = judge(shifted(map_table, shift), DEFAULT_CODE, corner["vdd"], name, peak)
         except DataError as error:
             lines.append(f"{label:10s} code {DEFAULT_CODE}  fail ({error})")
+            shifts_passed = False
+            continue
+        shifts_passed &= r.passed
+        lines.append(describe(label, r))
     lines.append(f"{name:10s} input capacitance (fF) at " + ", ".join(
         f"{level:.2f} V {1e15 * value:.1f}" for level, value in input_capacitance(folder))
         + " (each hold capacitor 25 fF)")
-    return lines, passing
+    return lines, passing, shifts_passed
 
 
 def main(argv=None):
@@ -364,14 +373,15 @@ def main(argv=None):
         return 0 if passed else 1
 
     # DC sweeps first, so that a sweep that cannot run costs no transient
-    lines, passing = [], {}
+    lines, passing, shifts = [], {}, {}
     typical = next(corner for corner in corners if corner["name"] == "tt")
     try:
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            for corner, (found, codes) in zip(corners, pool.map(
+            for corner, (found, codes, shifted_ok) in zip(corners, pool.map(
                     lambda corner: dc_lines(root, corner, out / corner["name"]), corners)):
                 lines += found
                 passing[corner["name"]] = codes
+                shifts[corner["name"]] = shifted_ok
             samples = list(pool.map(lambda seed: mismatch_line(
                 root, typical, seed, out / f"tt_sample_{seed}"), MISMATCH_SEEDS))
             mismatch = [passed for passed, _ in samples]
@@ -394,7 +404,7 @@ def main(argv=None):
     common = sorted(set.intersection(*passing.values()))
     lines.append(f"codes passing at tt: {' '.join(map(str, typical_codes)) or 'none'}")
     lines.append(f"codes passing at every point: {' '.join(map(str, common)) or 'none'}")
-    passed, summary = verdict(passing, mismatch, steps=step_passed)
+    passed, summary = verdict(passing, mismatch, steps=step_passed, shifts=shifts)
     lines += summary
     out.mkdir(parents=True, exist_ok=True)
     (out / "result.txt").write_text("\n".join(lines) + "\n")

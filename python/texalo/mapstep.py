@@ -10,7 +10,7 @@ import numpy as np
 
 from texalo import loop
 from texalo.holdcaps import logical_lines
-from texalo.lyapunov import estimate, pair_residuals
+from texalo.lyapunov import estimate, pair_residuals, residual_summary
 from texalo.maptable import MapTable
 from texalo.period import smallest_period
 from texalo.records import DataError, Record
@@ -92,8 +92,7 @@ def mean_current(record, column, start, stop):
 
 def figures(record, table, vdd):
     hold1, hold2, bit = loop.samples(record, WARMUP, CYCLES, HOLD1, HOLD2, BIT)
-    residuals = np.concatenate(pair_residuals(hold1, hold2, table, table))
-    worst = residuals[np.argmax(np.abs(residuals))]
+    rms, worst = residual_summary(np.concatenate(pair_residuals(hold1, hold2, table, table)))
     try:
         lyapunov, refusal = estimate(hold1, hold2, table, table, CYCLES, PAIR_CHECK).lyapunov, ""
     except DataError as error:
@@ -101,8 +100,8 @@ def figures(record, table, vdd):
     ones = float(np.mean(bit > vdd / 2))
     start, stop = loop.cycle_start(WARMUP), loop.cycle_start(WARMUP + CYCLES)
     return StepFigures(
-        residual_rms_mv=1e3 * float(np.sqrt(np.mean(residuals**2))),
-        residual_worst_mv=1e3 * float(worst),
+        residual_rms_mv=1e3 * rms,
+        residual_worst_mv=1e3 * worst,
         lyapunov=lyapunov,
         refusal=refusal,
         spread=loop.spread(hold2),

@@ -32,7 +32,7 @@ def run_point(root, point, out):
     """CodeResult of the default code at one point, or the DataError that stopped it."""
     folder = out / f"{point['process']}_{point['vdd']:.2f}v_{point['temp']}c"
     try:
-        return mapgate.mismatch_sample(root, point, None, folder)
+        return mapgate.default_code_result(root, point, folder)
     except DataError as error:
         return error
 

@@ -14,7 +14,10 @@ V-shaped map cells are closed in a loop through two sg13_lv transmission
 gates and two 25 fF cap_cmim hold capacitors, so each clock period applies both
 maps once. Each map cell is an M1 common-source stage with source resistor R1
 and a load of M2, a PMOS in triode with its gate on vss, in series with the
-rhigh resistor R2. M5, an 8:1 mirror fed from vb, caps M1's current. A wide M3
+rhigh resistor R2. The specification's cell biases M2 at VB. Its gate is on
+vss instead, because with M2 at vb the falling branch could not settle on the
+drawn load (failure notes, section 15), and the departure is listed as open.
+M5, an 8:1 mirror fed from vb, caps M1's current. A wide M3
 source follower in parallel has its drain fed through an M4 PMOS limiter at
 vb, which caps the current that flows straight through M3 and M1 at high input
 near 3 uA. A
@@ -222,7 +225,7 @@ DRC, the PDK's KLayout deck    no errors    0
 LVS against the schematic      match        match
 Planted fault (inputs crossed) caught       caught by LVS
 Area                                        4577 um2 (59.9 x 76.4 um)
-Extracted wiring capacitance                257.9 fF (``make core-loads``)
+Extracted wiring capacitance                257.9 fF (``make core-loads``, 4765235)
 LU.b and wide-metal spacing    no violation none, worst N+ to tie 10.3 um
 ============================== ============ =====================================
 

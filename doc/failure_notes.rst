@@ -859,7 +859,8 @@ so the isolated p-well and its 18 to 21 fF junction leave the output (section
 from vb. M4 limits M3's drain current, and the load is M2 in series with the
 rhigh resistor R2. The ladder was rebuilt at the same time. A PMOS diode MD
 (6.3/2) at about 0.45 V over rhigh taps of 25 mV each and a 88 um rhigh tail
-gives 2.01, 1.22 and 3.65 uA at tt, ss_cold and ff_hot, and the select tree
+gives 2.01, 1.22 and 3.65 uA at tt, ss_cold and ff_hot (bias_startup bench,
+clean-clone CI run on 4765235), and the select tree
 became transmission gates, because its single NMOS switches could not pass
 taps near 0.7 V. The old ladder's taps lay below 0.1 V, so every PMOS ran at
 full drive and the code hardly moved the limiter.
@@ -903,6 +904,9 @@ I       30 random draws of G's sizes within 15 %       See the paragraph below t
         mismatch draws as map I and map II
 ======= ============================================== ==================================================================
 
+Attempt D's figures come from ``make gate`` on d86c909, G's from the runs named
+below, and the others' from the scratch scripts.
+
 Attempt D shows why the DC map is not enough. Its loaded step at tt misses the
 map by 105 mV on average for inputs from 0.65 to 0.70 V and by less than
 2 mV below 0.60 V and above 0.70 V. There M2 leaves triode, the branch turns
@@ -911,8 +915,12 @@ into a cliff (slope about -6), and its output resistance rises beyond what
 signoff/texalo.toml loop --corner tt`` on d86c909) gave 0 bad bits and 727 mV
 but a residual of 48.3 mV rms, so the pair check refused its exponent.
 
-In G, M2's gate is on vss. M2 then stays in triode over the whole orbit
-(0.4 V across it at 3.6 uA at the vertex at tt), so the load is a resistance
+In G, M2's gate is on vss, which departs from the specification's cell,
+where M2 is biased at VB. With M2 at vb (attempts D and E) the branch is a
+current-source load that cannot settle, or a triode load too shallow to be
+chaotic. The departure is listed in the pending file until it is accepted or
+another load is found. With its gate on vss, M2 stays in triode over the
+whole orbit (0.4 V across it at 3.6 uA at the vertex at tt), so the load is a resistance
 whose value follows the mobility and rises with temperature, and M5's cap
 (4.7 uA at tt) lies above the load's current. R1 was searched from 7 to 10 um
 and M6 from 0.50/2 to 0.80/2. Narrow periodic windows lie between the
@@ -959,7 +967,13 @@ at code 3 (scratch deck) is 195 to 208 kOhm at tt, 242 to 259 kOhm at ss_cold
 and 171 to 179 kOhm at ff_hot. With about 60 fF on the output (table below)
 that is 12 ns at tt and 15 ns at ss_cold, against 11 ns at ss_cold. Attempts
 F and H, which lower it, lose tt. The loaded step settles within 10 mV rms at
-the four chaotic points all the same.
+the four chaotic points all the same. The loop bench on the whole extracted
+circuit does not. It misses its map by 11.8 mV rms at tt and 10.3 mV rms at
+ff_hot (clean-clone CI run on 4765235), against 7.0 and 4.3 mV for the loaded
+step, and its worst sample at tt lies 26.8 mV off, within the 30 mV pair
+check. The loop bench runs 300 cycles to the step's 130 and drives the
+extracted core, but the reason for the difference was not isolated. The miss
+stays listed as loop_residual.
 
 Cause at ss_cold: the follower drop d is 0.418 V against 0.240 V at ff_hot,
 and the falling branch's width w grows only from 0.342 to 0.412 V. No code

@@ -1,6 +1,6 @@
 # Texalo
 
-Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with source resistor R1 and a load of M2, a PMOS in triode with its gate on vss, in series with the rhigh resistor R2. M5, an 8:1 mirror fed from vb, caps M1's current, and a wide M3 source follower in parallel has its drain fed through an M4 PMOS limiter at vb, which caps the crossbar current near 3 uA. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a ladder of rhigh taps under a PMOS diode, with three select pins, sets vb.
+Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with source resistor R1 and a load of M2, a PMOS in triode with its gate on vss, in series with the rhigh resistor R2. The specification's cell biases M2 at VB. Its gate is on vss instead, because with M2 at vb the falling branch could not settle on the drawn load (failure notes, section 15), and this departure stands open in `signoff/pending` (map_cell_m2_bias). M5, an 8:1 mirror fed from vb, caps M1's current, and a wide M3 source follower in parallel has its drain fed through an M4 PMOS limiter at vb, which caps the crossbar current near 3 uA. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a ladder of rhigh taps under a PMOS diode, with three select pins, sets vb.
 
 On the drawn core the loop is chaotic at tt and ff_hot with 0 bad bits, and every row of the specification is met at both except the aperiodic row, because four of the ten mismatch samples at tt fall into short periods, and the stretch row min_entropy at ff_hot. The loop is not chaotic at ss_cold, nor anywhere in the ss process, because there the follower's drop exceeds the width of the falling branch, so every bit at ss_cold is a zero. The IP is therefore not signed off.
 
@@ -81,7 +81,7 @@ chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` write
 
 The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The script reads every width and length of the map cell from `build/netlist/map_cell.spice` when it runs, so a resized schematic needs only `make netlist layout`. The map cell's two rhigh resistors hang below its rows as combs of segments in series. `make core-loads` extracts the GDS, rewrites `benches/core_loads.spice` (the drawn core's wiring on the hold and output nodes, which the map gate's loaded step adds) and prints the couplings of each map's output to its own input and of hold2 to vb.
 
-`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 59.9 x 76.4 um (4577 um2), and `make core-loads` finds 257.9 fF of extracted wiring capacitance in it. Each map output drives about 55 to 60 fF with its hold capacitor and the next map's input, and couples 0.12 and 0.21 fF to its own input (failure notes, section 15). Every NMOS sits in the substrate, so the core has no isolated p-well and no junction beyond what Magic extracts. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um).
+`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 59.9 x 76.4 um (4577 um2), and `make core-loads` on 4765235 finds 257.9 fF of extracted wiring capacitance in it. Each map output drives about 55 to 60 fF with its hold capacitor and the next map's input, and couples 0.12 and 0.21 fF to its own input (failure notes, section 15). Every NMOS sits in the substrate, so the core has no isolated p-well and no junction beyond what Magic extracts. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um).
 
 ## 4. Model and health test
 

@@ -19,7 +19,10 @@ the corners, which made the map cell a capped follower. Findings N1 to N6 come
 from an independent review of that cell at the sizes of attempt A (failure
 notes, section 15), which read only the specification and the design and
 worked cases at ss_cold and at ff 1.08 V 85 C. Cases C6 to C10 come from the
-review of the first drawn core.
+review of the first drawn core. Findings T1 to T5 come from an independent
+review of the kept cell, whose M2 has its gate on vss (failure notes, section
+15), which read only the specification and the cell's and ladder's netlists
+and worked cases with its own scratch decks and its own switches.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +313,46 @@ review of the first drawn core.
      - The kept cell's w - d runs from -0.076 V at ss_cold to +0.172 V at
        ff_hot, 0.25 V, still with no room at ss_cold.
      - ``make gate`` prints w, d and w - d at the five points.
+   * - T1
+     - ss_cold at code 3: the DC map settles on a period-4 orbit (0.482,
+       0.900, 0.417 and 1.018 V, orbit gain 0.22, -0.745 nat/cycle), on the
+       flat top below M1's turn-on and on the rising branch above 0.97 V,
+       where M4 saturates. The slow MOS model alone causes it, and codes 1 to
+       7 fail as well. M4 at twice the width stays periodic and raises the
+       crossbar current at tt to 3.21 uA.
+     - Blocking at ss_cold
+     - Not fixed (N1). The departure of M2's bias is listed in the pending
+       file (map_cell_m2_bias).
+     - ``make gate``, ``make shmoo``, listed in the pending file.
+   * - T2
+     - A single full step leaves 31 to 42 mV at tt and 70 to 85 mV at
+       ss_cold at the end of the 45 ns phase (output resistance 200 and
+       249 kOhm, about 80 fF with the next cell's Miller load). In the
+       review's own loop with its own switches, the tt attractor split into
+       two bands (spread 0.22 V).
+     - Moderate
+     - Not fixed. The loaded step with the project's switches and the drawn
+       wiring misses its DC map by 7.0 mV rms at tt, and the loop bench on
+       the extracted core spans 683 mV at tt with no band split (clean-clone
+       CI run on 4765235). The residual stays listed (loop_residual).
+     - ``make gate`` loaded step, loop bench residual and spread.
+   * - T3
+     - The vertex and the falling branch no longer follow vb, so the code
+       moves only M4 and the cap. Only code 3 is chaotic at tt.
+     - Moderate
+     - Not fixed. The code cannot rescue a corner, and no trim is claimed.
+       Listed with the bias departure (map_cell_m2_bias).
+     - ``make gate`` (codes at every point), ``make shmoo``.
+   * - T4
+     - With M2's gate on vss the map moves 0.93 V/V with vdd at vin = 0.5 V,
+       and a 50 mV supply step in 1 ns moves the held sample by 30 mV.
+     - Minor
+     - None needed for the rows. The loop stays chaotic at 1.08 and 1.32 V at
+       tt in the review's decks (0.46 to 0.71 nat/cycle, 0.68 and 0.77 V).
+     - ``make shmoo`` (tt at 1.08, 1.2 and 1.32 V).
+   * - T5
+     - M4 peaks at 4.28 uA at ff_hot.
+     - Minor
+     - None. The cap of 3.6 uA holds at tt (2.62 uA), and power at tt is
+       14.9 uW.
+     - ``make gate`` (limiter peak), power bench.

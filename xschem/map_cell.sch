@@ -6,7 +6,7 @@ S {}
 E {}
 T {map_cell  V-shaped map with capped crossbar current} -260 -420 0 0 0.4 0.4 {}
 T {M2: gate at vss, a triode resistor\nat full drive (0.4 V, 3.6 uA at the\nvertex at tt); long so its resistance\nmatches R2's, and it rises with\ntemperature as mobility falls} -60 -320 0 0 0.15 0.15 {}
-T {R2: rhigh, the other half of the load\n(0.43 V at the vertex at tt); with M2\nit keeps the falling branch's output\nresistance near 230 kOhm so the\nloaded step settles to 10 mV} -60 -220 0 0 0.15 0.15 {}
+T {R2: rhigh, the other half of the load\n(0.43 V at the vertex at tt); with M2\nit keeps the falling branch's output\nresistance near 200 kOhm at tt, and\nthe loaded step within 10 mV rms} -60 -220 0 0 0.15 0.15 {}
 T {M1: short for gm, so R1\nsets the falling slope} -60 -20 0 0 0.15 0.15 {}
 T {R1: degeneration, the falling slope\nfollows the load over R1; 7 and 10 um\nput periodic windows at tt} -60 80 0 0 0.15 0.15 {}
 T {M5: 8 x M7, caps M1 near 4.7 uA\nat tt, above the load's 3.6 uA, so\nthe falling branch reaches the vertex\nbefore the cap} -60 180 0 0 0.15 0.15 {}

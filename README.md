@@ -38,9 +38,9 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it
 
 ## 2. Results
 
-The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI run on commit fefdf58 (`bash .ci/run`, HOME empty, `signoff lock` passing). Only SIGNOFF PASS is signed off.
+The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI run on commit cb593eb (`bash .ci/run` in a fresh clone beside a copy of the shared folder, HOME empty, the lock check passing). Only SIGNOFF PASS is signed off.
 
-The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4). Its figures come from the clean-clone CI run on 4765235, and the run on fefdf58, whose circuits are the same, gave the same figures, with the health bench on the regenerated tt tables. chaos_core is the netlist that Magic extracts from the drawn core, while the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
+The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4). Its figures come from the clean-clone CI run on 4765235, and the runs on fefdf58 and cb593eb, whose circuits are the same, gave the same figures, with the health bench on the regenerated tt tables. chaos_core is the netlist that Magic extracts from the drawn core, while the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The loop bench is a command bench that runs a `.dc` of map_cell on its own ladde
 
 The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code at five points (the three corners, ff at 1.08 V 85 C and tt at 1.2 V 85 C), prints w, d and w - d with the verdict against the specification's limits beside its own, and runs a loaded step of the two-cell loop with the drawn core's wiring (`benches/core_loads.spice`) at each point. On 4765235 code 3 passes with its loaded step at four points (tt 0.569 nat/cycle, 722 mV, limiter 2.62 uA, step residual 7.0 mV rms), both 5 mV shifts of the map pass at tt, and code 3 passes in 10 of 10 mismatch samples at tt. It fails at ss_cold (w - d -0.076 V), where no code passes, and has no passing neighbour at tt. The attempts behind the cell, and the chaos map over process, supply and temperature (`make shmoo`, every ff point and eight of twelve tt points pass, no ss point), are in the failure notes, sections 15 and 16. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`), and the chaos map in `doc/shmoo.png`.
 
-The CI run on fefdf58 took 16 min 18 s of wall time and 5400 s (90 min) of CPU time on 8 cores.
+The CI run on cb593eb took 15 min 56 s of wall time and 5218 s (87 min) of CPU time on 8 cores.
 
 ## 3. Layout
 

@@ -14,11 +14,11 @@ Texalo resistor noise check
 * R1 of map_cell, one ladder segment, and R1 across a hold capacitor
 * ------------------------------------------------------------------------------
 itest1 0 node1 dc 0 ac 1
-xr1    node1 0 0 rhigh w=0.5e-6 l=8.5e-6 b=0
+xr1    node1 0 0 rhigh w=0.5e-6 l=6e-6 b=0
 itest2 0 node2 dc 0 ac 1
 xr2    node2 0 0 rhigh w=0.5e-6 l=2e-6 b=0
 itest3 0 node3 dc 0 ac 1
-xr3    node3 0 0 rhigh w=0.5e-6 l=8.5e-6 b=0
+xr3    node3 0 0 rhigh w=0.5e-6 l=6e-6 b=0
 xc3    node3 0 cap_cmim w=4.08u l=4.08u
 
 .control

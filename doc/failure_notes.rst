@@ -1165,3 +1165,115 @@ thousand Newton iterations), against a budget of 5 minutes. On b977dba, runs
 alone on an idle machine with about the same iterations took 268 to 337 s,
 because the CPU time per iteration varied by up to 35 % from run to run. The
 budget is therefore not met reliably and stays listed (loop_cpu).
+
+21. Loop at the ends of the ranges at typical
+=============================================
+
+The sign-off corners put the ends of the supply and temperature ranges only
+with slow and fast transistors. With the range rows added and the loop and
+period benches run at typical transistors (``signoff sim signoff/texalo.toml
+loop period --corner tt --samples 0`` on 5e5cd43 with the rows added), the
+extracted loop of the triode-load cell failed at most ends. The following
+table gives the loop bench's figures and the period bench's verdict.
+
+============== ========= ====== ======== ========== ==========
+Supply, temp   Bad bits  Ones   Spread   Exponent   Period
+                                (mV)     (nat/cycle)
+============== ========= ====== ======== ========== ==========
+1.08 V, 0 C    300       0      363      0.061      4
+1.08 V, 27 C   300       0      395      0.455      none
+1.08 V, 85 C   300       0      364      0.530      none
+1.20 V, 0 C    300       0      454      0.482      none
+1.20 V, 27 C   0         105    683      0.718      none
+1.32 V, 0 C    300       0      529      0.430      none
+1.32 V, 27 C   0         120    692      0.544      5
+1.32 V, 85 C   0         99     599      0.606      none
+============== ========= ====== ======== ========== ==========
+
+Three causes were found, with DC sweeps of the cell and a scratch loop of two
+cells, their switches and capacitors with ideal phases and the drawn core's
+wiring, which followed the extracted loop's verdict at six of seven points.
+
+First, the limiter's bend lay inside the orbit. The limiter follows the
+ladder current, which falls with the supply, while the follower's demand at
+the top of the orbit does not. Where the top reached the bend, the rising
+branch went flat, every orbit point near the top was mapped to nearly the same
+value, and the loop fell into a short period or a split orbit.
+
+Second, the loop missed its DC map by 10 to 16 mV rms, and the miss decided
+on which side of the band split the orbit fell. About half of it is the
+falling branch's settling, 230 kOhm on about 60 fF against a 49 ns phase, and
+about half is the open switch. While map I evaluates from the floating hold1,
+hold2 changes, out2 follows it, and the 1.16 fF that the switch S2's drawing
+put between its two sides can move hold1 by up to about 15 mV. In the
+scratch loop on the cell of attempt A below, with the phases twice as long and
+no coupling, the miss fell to 1.6 to 2.1 mV rms, and 1.08 V at 0 C was
+chaotic.
+
+Third, the margin to the band split falls with the supply. The top of the
+orbit lies on the flat top of the map, which follows the supply 1:1, while the
+fixed point and the vertex move about 0.25 V/V. The image of the top, measured
+between the fixed point and the vertex, therefore moves from near the fixed
+point (band split) at 1.08 V to near the vertex (period 3) at 1.32 V, and
+with ff at 1.32 V it reaches the vertex first. No sizes found in a search of
+about 200 variants of the cell on DC sweeps narrowed that range, because it
+comes from the load hanging from the supply.
+
+Three attempts were run through the whole extracted loop at tt.
+
+=========== ============================================ ================================================
+Attempt     Change                                       Result
+=========== ============================================ ================================================
+A           M4 3.4/2 to 4.4/2, so that the limiter's     1.20 V 0 C and every 1.32 V point chaotic with 0
+            bend lies above the orbit                    bad bits, but the exponent refused at 1.32 V 0 C
+                                                         and 27 C (32.8 and 30.7 mV against the 30 mV
+                                                         pair check), 1.08 V still split into one band,
+                                                         and the slicer undecided in one cycle at 1.08 V
+                                                         0 C, 27 C and 85 C (hold1 at 547 mV each time)
+B           A, with the switch couplings hold1-out2 and  1.08 V 27 C and 85 C merged (228 and 123 ones),
+            hold2-out1 moved to vss in copies of the     1.08 V 0 C now every bit a one; the miss fell to
+            extracted netlist (loop decks rerun in       9.7 to 11.2 mV rms
+            ngspice at 1.08 V)
+C (kept)    Load 1.25 times the current (M2 0.775/4.4,   See the table below
+            R2 0.5/29.6), M1 1.5/0.15, R1 0.5/6, the cap
+            M6 0.81/2 and M5 3.15/2, M4 4.6/2; each
+            switch drawn with its a side outermost, its
+            riser leftmost and a vss track between its a
+            and b tracks (hold1-out2 1.16 to 0.61 fF)
+=========== ============================================ ================================================
+
+R1 was chosen against the chaos map. At 5.8 um the ff points at 1.32 V 0 C
+and 1.2 V 85 C fail the map gate, and at 6.4 um or longer the margin at
+1.08 V shrinks further. The following
+table gives attempt C (``signoff sim`` loop and period benches at tt on the
+kept cell, before the commit that kept it).
+
+============== ========= ====== ======== ========== ========== ==========
+Supply, temp   Bad bits  Ones   Spread   Exponent   Residual   Period
+                                (mV)     (nat/cycle) rms (mV)
+============== ========= ====== ======== ========== ========== ==========
+1.08 V, 0 C    stopped   49     446      none       none       none
+1.08 V, 27 C   300       300    211      0.624      10.3       none
+1.08 V, 85 C   0         168    571      0.652      10.6       none
+1.20 V, 0 C    0         170    747      0.692      10.8       none
+1.20 V, 27 C   0         156    698      0.696      10.8       none
+1.32 V, 0 C    0         159    799      refused    11.6       none
+1.32 V, 27 C   0         147    742      0.718      10.6       none
+1.32 V, 85 C   0         96     615      0.737      10.5       none
+============== ========= ====== ======== ========== ========== ==========
+
+At 1.08 V and 0 C the bench stops at cycle 38, where hold1 lies 6.0 mV above
+mid-supply and the slicer has not decided when the strobe ends with ph2
+rising. Up to there the bits are right. At 1.32 V and 0 C one sample misses
+the DC map by 30.7 mV, so the exponent is refused. At 1.08 V and 27 C the
+orbit still splits, with the residual above the DC map's margin. Every point
+is aperiodic on the period bench.
+
+Fix, partly: attempt C is kept. It meets the function, spread and exponent
+figures at six of the eight points, is aperiodic at all eight, and the chaos
+map gains tt at 1.08 V 0 C and 1.2 V 0 C and five ss points. The remaining
+misses stay listed (function_range, lyapunov_range, spread_range and
+function_edges), with the supply dependence above as their cause, which a
+load that does not hang from the supply or a slicer with a longer decision
+window would address. Both are changes to the specification's structure or
+timing and were not made.

@@ -372,20 +372,36 @@ proc block {tag x0 y0 ndevs pdevs nd nu pd pu risers {inner {}} {stretches {}} {
     return [list [expr {$x1 - $x0}] [expr {$yntie + 0.6 - $y0}]]
 }
 
+# Shield track of a channel that carries no pins of its own net, run from the
+# block's left edge to that net's riser
+proc shield_tracks {chans net x_riser} {
+    global track
+    foreach chan $chans {
+        set y $track($chan,$net)
+        hwire m3 $y 0.5 $x_riser
+        via via3 $x_riser $y
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Transmission gate
 # ------------------------------------------------------------------------------
 # The b and vss risers run up to the hold capacitor, the others only to the
-# band tracks that the three switches tap.
+# band tracks that the three switches tap. The a side is kept away from b: it
+# is the outer end of each row, its riser is the leftmost, and a vss track
+# parts the a and b tracks in both channels. An open switch still couples its
+# map's output onto the floating hold node of the other map, so every fF
+# between a and b moves the next sample.
 proc draw_tgate {} {
     global switches span
     fresh tgate
     foreach pin {a en enb vdd} { set span(tg,$pin) [band_span $switches $pin] }
-    set risers {a 1.0 en 1.6 enb 2.2 vdd 2.8 b 3.4 vss 4.0}
+    set risers {a 0.4 en 1.6 enb 2.2 vdd 2.8 b 3.4 vss 4.0}
     set size [block tg 0 0 \
-        {{mn 0.6 0.13 b en a} {mnd 0.3 0.13 b enb b}} \
-        {{mp 0.6 0.13 b enb a} {mpd 0.3 0.13 b en b}} \
-        {vss en enb} {a b} {a b} {en enb vdd} $risers]
+        {{mn 0.6 0.13 a en b} {mnd 0.3 0.13 b enb b}} \
+        {{mp 0.6 0.13 a enb b} {mpd 0.3 0.13 b en b}} \
+        {vss en enb} {a vss b} {b vss a} {en enb vdd} $risers]
+    shield_tracks {nu pd} vss [dict get $risers vss]
     save tgate
     return [list $risers $size]
 }

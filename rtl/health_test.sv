@@ -4,8 +4,8 @@
 
 // Cutoffs come from python/texalo/health_cutoffs.py at the design min-entropy.
 module health_test #(
-    parameter int RCT_CUTOFF = 201,
-    parameter int APT_CUTOFF = 961,
+    parameter int RCT_CUTOFF = 268,
+    parameter int APT_CUTOFF = 984,
     parameter int APT_WINDOW = 1024
 ) (
     input  logic clk,

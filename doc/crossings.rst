@@ -76,19 +76,20 @@ bias_startup row in the sign-off configuration, where it gives 2.01 uA at tt,
 3. Results
 ==========
 
-The table below was made by ``make crossings`` on the sources of 4765235, the
-map cell with the triode load and the ladder under a PMOS diode (979 s of CPU
-time, 555 s of wall time, two simulations at once, one ngspice thread each).
+The table below was made by ``make crossings`` on the sources of 19d8c90, the
+map cell resized for the ends of the ranges at typical (failure notes, section
+21), with the ladder under a PMOS diode (2508 s of CPU time, 1540 s of wall
+time, two simulations at once, one ngspice thread each, beside other runs).
 
 ========== =========== ====== ===================================================
 Block      Case        Result Figures
 ========== =========== ====== ===================================================
 gate       tt          fail   passing codes 3
-gate       ff_1v08_85c fail   passing codes 5
-gate       ss_1v32_85c fail   passing codes 2
-gate       ff_1v32_0c  pass   passing codes 3 4
-gate       ss_bcs_27c  fail   sweep failed (singular matrix warning)
-gate       ff_wcs_27c  pass   passing codes 3 4 5
+gate       ff_1v08_85c fail   passing codes 4 5 6 7
+gate       ss_1v32_85c pass   passing codes 2 3
+gate       ff_1v32_0c  fail   passing codes 3 6 7
+gate       ss_bcs_27c  fail   passing codes 2
+gate       ff_wcs_27c  fail   passing codes 4 5 6 7
 comparator tt          pass   decides in 0.38 ns, out 0.53 ns
 comparator ff_1v08_85c pass   decides in 0.40 ns, out 0.53 ns
 comparator ss_1v32_85c pass   decides in 0.40 ns, out 0.57 ns
@@ -121,21 +122,24 @@ peak over the 0.35 to 1.05 V plateaus, and the settling figure is the residual
 of the step through 150 kOhm.
 
 The slicer must decide before ph2 rises. Its latch splits 0.26 to 0.49 ns
-after the strobe in these cases, while the non-overlap bench of the same case
-puts ph2 1.27 to 2.08 ns after the strobe, so the decision fits the gap
-everywhere.
+after the strobe in these cases for an input of 30 mV, while the non-overlap
+bench of the same case puts ph2 1.27 to 2.08 ns after the strobe, so the
+decision fits the gap everywhere. A smaller input takes longer, and in the
+loop bench at tt 1.08 V 0 C one sample 6.0 mV above mid-supply stays
+undecided when the strobe ends (failure notes, section 21).
 
-The benches take about 30 s (comparator), 44 s (nonoverlap), 82 s (tgate),
-2 s (bias) and 7 s (map gate) of CPU time per case.
+The benches took 56 to 90 s (comparator), 85 to 123 s (nonoverlap), 180 to
+256 s (tgate) and 3 to 5 s (bias) of CPU time per case in this run, beside
+other simulations on the same machine.
 
 4. Failures
 ===========
 
-The map gate fails in four cases, tt included, and passes at ff_1v32_0c and
-ff_wcs_27c. Every other block works in every case. At tt code 3 passes but
-has no passing neighbour (code 2 keeps to one band and code 4 is periodic).
-The map gate's failure at the sign-off corners is listed in the pending file,
-and its cause is given in the failure notes (sections 15 and 16).
+The map gate fails in five cases, tt included, and passes at ss_1v32_85c.
+Every other block works in every case. At tt and ff_1v32_0c code 3 passes but
+has no passing neighbour. The map gate's failure at the sign-off corners is
+listed in the pending file, and its cause is given in the failure notes
+(sections 15, 16 and 21).
 
 The following table gives the map gate's figures for code 3 where it fails on
 code 3 itself, each for the worst of 50 starts.
@@ -143,23 +147,25 @@ code 3 itself, each for the worst of 50 starts.
 ============ ============= ================ ====== =============== =========
 Case         Passing codes Exponent, code 3 Spread Periodic starts Bit share
 ============ ============= ================ ====== =============== =========
-ff_1v08_85c  5             0.399            121 mV 0               0.00
-ss_1v32_85c  2             0.284            220 mV 0               0.00
+ff_1v08_85c  4 5 6 7       0.323            118 mV 0               0.00
+ss_bcs_27c   2             -0.932           291 mV 50              0.00
+ff_wcs_27c   4 5 6 7       0.649            533 mV 0               0.18
 ============ ============= ================ ====== =============== =========
 
-At ff_1v08_85c and ss_1v32_85c code 3 keeps a positive exponent, but the
-orbit stays in one band, so hold1 shows one bit value only. ff_1v08_85c is the
-typical-passive twin of the gate's own point ff 1.08 V 85 C, where code 3
-passes with bcs resistors and capacitors. At ss_bcs_27c the DC sweep ran to
-its end, but ngspice warned of a singular matrix on an internal node of R2
-in map 3 during a gmin step, and the runner counts any such warning as a
-failed simulation, so that case has no verdict.
+At ff_1v08_85c code 3 keeps a positive exponent, but the orbit stays in one
+band, so hold1 shows one bit value only. It is the typical-passive twin of the
+gate's own point ff 1.08 V 85 C, where code 3 passes with bcs resistors and
+capacitors. At ss_bcs_27c the follower's drop exceeds the falling branch's
+width, as at ss_cold. At ff_wcs_27c code 3 is chaotic and meets the
+specification's limits, and misses only the gate's rarer-bit share of 20 %
+(18 %). On the previous cell (4765235) the gate passed at ff_1v32_0c and
+ff_wcs_27c and failed at ss_1v32_85c.
 
 5. Rerunning
 ============
 
-The map gate and the bias rows follow map_cell and vb_ladder, which the next
-design step changes. They can be rerun alone at about a minute of CPU time:
+The map gate and the bias rows follow map_cell and vb_ladder, and can be
+rerun alone at about a minute of CPU time:
 
 ::
 

@@ -17,7 +17,7 @@ and a load of M2, a PMOS in triode with its gate on vss, in series with the
 rhigh resistor R2. The specification's cell biases M2 at VB. Its gate is on
 vss instead, because with M2 at vb the falling branch could not settle on the
 drawn load (failure notes, section 15), and the departure is listed as open.
-M5, an 8:1 mirror fed from vb, caps M1's current. A wide M3
+M5, a mirror of about 7.7:1 fed from vb, caps M1's current. A wide M3
 source follower in parallel has its drain fed through an M4 PMOS limiter at
 vb, which caps the current that flows straight through M3 and M1 at high input
 near 3 uA. A
@@ -96,7 +96,7 @@ ff_hot   ff      1.32 V 85 C  bcs       bcs
 =============================
 
 Every figure below comes from the clean-clone CI run (``bash .ci/run`` on
-commit e217763, ``signoff run`` on each configuration) unless its row names
+commit 19d8c90, ``signoff run`` on each configuration) unless its row names
 another run. The source column says what was simulated. "Extracted" means that
 chaos_core is the netlist Magic extracts from the drawn core (capacitance
 only), while the non-overlap generator, the ladder and the map cell of the DC
@@ -112,41 +112,67 @@ figure in bold misses its limit.
 Characteristic                  Limit        tt         ss_cold    ff_hot    Source
 =============================== ============ ========== ========== ========= =========
 Bad bits of 300                 0            0          **300**    0         extracted
-Ones of 300                                  105        0          113       extracted
-Lyapunov exponent (nat/cycle)   0.05 or more 0.718      **0.039**  0.676     extracted
-Spread of out_1 (mV)            400 or more  683        **69**     509       extracted
-Aperiodic share, 10 samples     0.9 or more  **0.6**                         extracted
-Start-up spread from 0 V (mV)   100 or more  680        **85**     140       extracted
-Start-up spread from vdd (mV)   100 or more  479        **49**     483       extracted
+Ones of 300                                  156        0          101       extracted
+Lyapunov exponent (nat/cycle)   0.05 or more 0.696      **-0.502** 0.683     extracted
+Spread of out_1 (mV)            400 or more  698        **269**    523       extracted
+Aperiodic share, 10 samples     0.9 or more  0.9                             extracted
+Start-up spread from 0 V (mV)   100 or more  681        241        468       extracted
+Start-up spread from vdd (mV)   100 or more  686        **60**     484       extracted
 Ladder current at power-up (uA) 1.0 or more  2.01       1.22       3.65      schematic
-Slicer offset sigma (mV)        15 or less   10.0       8.8        11.6      extracted
-Supply power at 10 MS/s (uW)    30 or less   14.9                            extracted
-Model less transistor exponent  0.1 or less  0.083      **0.874**  0.048     model
-Model exponent, noise off                    0.635      -0.834     0.724     model
-Min-entropy (bit/bit)           0.9, stretch **0.223**  **0**      **0.286** model
-Most-common-value estimate                   0.916      0          0.549     model
-Hold noise estimate (mV rms)                 0.661      0.578      0.712     schematic
-Core spread, core alone (mV)    400 or more  702        **168**    535       extracted
+Slicer offset sigma (mV)        15 or less   8.6        7.4        10.0      extracted
+Supply power at 10 MS/s (uW)    30 or less   16.8                            extracted
+Model less transistor exponent  0.1 or less  0.026      **0.963**  0.048     model
+Model exponent, noise off                    0.670      -1.465     0.731     model
+Min-entropy (bit/bit)           0.9, stretch **0.159**  **0**      **0.289** model
+Most-common-value estimate                   0.985      0.988      0.553     model
+Hold noise estimate (mV rms)                 0.688      0.607      0.710     schematic
+Core spread, core alone (mV)    400 or more  711        **294**    535       extracted
 =============================== ============ ========== ========== ========= =========
 
 The offset row holds 30 mismatch samples at each corner, and the aperiodic
-row 10 at tt, of which four settle into periods of 2, 5, 6 and 2. The model
-row compares the noiseless model with the transistor loop, both from the same
-DC slopes. The exponent is the mean of ln|slope| of the DC map at the samples
-that the loop visits. At ss_cold the loop stays on a 69 mV orbit, which gives
-0.039 nat/cycle from those slopes, while the model settles at one point. The
+row 10 at tt, of which one settles into a period of 5. The model row compares
+the noiseless model with the transistor loop, both from the same DC slopes.
+The exponent is the mean of ln|slope| of the DC map at the samples that the
+loop visits. At ss_cold the loop stays on a 269 mV orbit, which gives -0.502
+nat/cycle from those slopes, while the model settles into a period of 2. The
 min-entropy is the lowest of the estimates of NIST SP 800-90B, sections 6.3.1
-to 6.3.6, on 100k noisy model bits, which at tt and ff_hot is the compression
-estimate. The most-common-value estimate, which sees only the bias, is given
-beside it. The prediction estimates of sections 6.3.7 to 6.3.10 are not built.
+to 6.3.6, on 100k noisy model bits, which is the collision estimate at tt and
+the compression estimate at ff_hot. The most-common-value estimate, which sees
+only the bias, is given beside it. The prediction estimates of sections 6.3.7
+to 6.3.10 are not built.
 
-The loop bench also prints its residual against the DC map, 11.8 mV rms at
-tt, 4.9 mV at ss_cold and 10.3 mV at ff_hot, and the least time from the
-slicer's decision to ph2 rising over the 300 cycles, 0.22, 0.43 and 0.51 ns.
+The loop bench also prints its residual against the DC map, 10.8 mV rms at
+tt, 10.4 mV at ss_cold and 9.4 mV at ff_hot, and the least time from the
+slicer's decision to ph2 rising over the 300 cycles, 0.15, 0.08 and 0.70 ns.
 At tt and ff_hot the extracted loop is chaotic with 0 bad bits. At ss_cold it
-stays below mid-supply and every bit is a zero. The periodic mismatch samples
-at tt come from the narrow periodic windows between the map's chaotic ones,
-which the two cells' mismatch moves apart (failure notes, section 15).
+stays below mid-supply and every bit is the same value (a zero from the loop
+bench's start). The periodic mismatch sample at tt comes from the narrow
+periodic windows between the map's chaotic ones, which the two cells'
+mismatch moves apart (failure notes, section 15).
+
+The following table gives the loop at typical transistors inside the supply
+and temperature ranges, from the same run (loop and period benches).
+"Stopped" marks the point where the loop bench ends on a cycle in which the
+slicer has not decided, and "refused" one where a sample misses the DC map by
+more than the exponent's 30 mV pair check.
+
+============== ========= ======== ========== ========= ==========
+Supply, temp   Bad bits  Spread   Exponent   Residual  Aperiodic
+                         (mV)     (nat/cycle) rms (mV)
+============== ========= ======== ========== ========= ==========
+1.08 V, 0 C    stopped   stopped  stopped    stopped   yes
+1.08 V, 27 C   **300**   **211**  0.624      10.3      yes
+1.08 V, 85 C   0         571      0.652      10.6      yes
+1.20 V, 0 C    0         747      0.692      10.8      yes
+1.32 V, 0 C    0         799      refused    11.6      yes
+1.32 V, 27 C   0         742      0.718      10.6      yes
+1.32 V, 85 C   0         615      0.737      10.5      yes
+============== ========= ======== ========== ========= ==========
+
+At 1.08 V 0 C the bench stops at cycle 38, where hold1 lies 6.0 mV above
+mid-supply, with 0 bad bits and 446 mV up to there. At 1.08 V 27 C the orbit
+splits into one band and every bit is a one. The causes and the attempts are
+in the failure notes, section 21.
 
 The hold noise is the rms over five inputs of the noise that ``.noise`` gives
 at hold2 with map I driving it through S1, integrated from 100 Hz to 1 THz.
@@ -162,8 +188,8 @@ resistors make thermal noise in ``.noise``: their noise density squared is
 
 The DC transfer of map_cell on its own ladder at every code and corner is
 shown below (``make bifurcation``, from the map gate's sweeps of the
-schematic). At ss_cold the follower's drop (0.418 V at code 3) exceeds the
-falling branch's width (0.342 V), so the orbit after the vertex reaches the
+schematic). At ss_cold the follower's drop (0.420 V at code 3) exceeds the
+falling branch's width (0.344 V), so the orbit after the vertex reaches the
 flat top and every code is periodic.
 
 .. image:: map_codes.png
@@ -174,7 +200,7 @@ and ff_hot and every code is periodic at ss_cold.
 
 .. image:: bifurcation.png
 
-The map gate (``make gate`` on 4765235) iterates the DC map of map_cell on its
+The map gate (``make gate`` on 19d8c90, in the CI run) iterates the DC map of map_cell on its
 own ladder from 50 starts at each code and at five points, and runs a loaded
 step of the two-cell loop with the drawn core's wiring at each. The following
 table gives the default code and its neighbours, with the worst-start exponent
@@ -183,28 +209,32 @@ in nat/cycle, the spread and the rarer bit.
 =============== ========================== ========================== ==========================
 Point           Code 2                     Code 3                     Code 4
 =============== ========================== ========================== ==========================
-tt              0.116, 170 mV, 0, fails    0.569, 722 mV, 0.40,       periodic, fails
-                                           passes
+tt              0.116, 121 mV, 0, fails    0.572, 726 mV, 0.34,       0.610, 791 mV, 0.42,
+                                           passes                     fails (limiter)
 ss_cold         periodic, fails            periodic, fails            periodic, fails
-ff_hot          0.636, 443 mV, 0.11, fails 0.678, 544 mV, 0.26,       0.633, 596 mV, 0.28,
+ff_hot          0.340, 112 mV, 0, fails    0.646, 550 mV, 0.26,       0.439, 615 mV, 0.29,
                                            passes                     passes
-ff 1.08 V 85 C  0.440, 123 mV, 0, fails    0.563, 512 mV, 0.33,       0.695, 560 mV, 0.29,
+ff 1.08 V 85 C  0.293, 107 mV, 0, fails    0.554, 515 mV, 0.31,       0.608, 572 mV, 0.29,
                                            passes                     passes
-tt 1.2 V 85 C   0.406, 145 mV, 0, fails    0.426, 616 mV, 0.35,       periodic, fails
-                                           passes
+tt 1.2 V 85 C   0.247, 121 mV, 0, fails    0.505, 620 mV, 0.33,       0.649, 686 mV, 0.31,
+                                           passes                     passes
 =============== ========================== ========================== ==========================
 
-Code 3's loaded step misses its DC map by 7.0, 4.3, 7.4 and 9.4 mV rms at
+Code 3's loaded step misses its DC map by 6.8, 4.2, 5.9 and 7.0 mV rms at
 tt, ff_hot, ff 1.08 V 85 C and tt 1.2 V 85 C and passes there, with a supply
-current of 10.86 uA at tt. Both 5 mV shifts of the map pass at tt, and code 3
-passes in 10 of 10 fixed-seed mismatch samples at tt. The limiter peaks at
-2.62 uA at tt. The gate's conditions at ss_cold and its neighbour condition at
-tt are not met (failure notes, sections 10 and 15).
+current of 12.42 uA at tt. Both 5 mV shifts of the map pass at those four
+points, and code 3 passes in 8 of 10 fixed-seed mismatch samples at tt, one
+fewer than the gate asks. The limiter peaks at 3.47 uA at tt. Code 4 at tt
+meets the specification's limits but its limiter exceeds the gate's 3.6 uA.
+The gate's conditions at ss_cold, its neighbour condition at tt and its
+mismatch condition are not met (failure notes, sections 10, 15 and 21).
 
 The chaos map below judges code 3 on the DC map at each process over supply
-and temperature (``make shmoo`` on 4765235, gate verdict over the
-specification's). Every ff point passes, eight of the twelve tt points pass
-and no ss point passes (failure notes, section 16).
+and temperature (``make shmoo`` on 19d8c90, gate verdict over the
+specification's). Every ff point passes, ten of the twelve tt points pass
+(1.08 V at 55 C is periodic, and 1.08 V at 85 C meets the specification's
+limits only), and five of the twelve ss points pass (failure notes, sections
+16 and 21).
 
 .. image:: shmoo.png
 
@@ -229,8 +259,8 @@ Check                          Limit        Result
 DRC, the PDK's KLayout deck    no errors    0
 LVS against the schematic      match        match
 Planted fault (inputs crossed) caught       caught by LVS
-Area                                        4577 um2 (59.9 x 76.4 um)
-Extracted wiring capacitance                257.9 fF (``make core-loads``, 4765235)
+Area                                        4530 um2 (59.9 x 75.6 um)
+Extracted wiring capacitance                258.4 fF (``make core-loads``, 19d8c90)
 LU.b and wide-metal spacing    no violation none, worst N+ to tie 10.3 um
 ============================== ============ =====================================
 
@@ -238,7 +268,10 @@ The LU.b and wide-metal spacing figures come from the project's own rule
 script (``make rules``) on the core's GDS. Every NMOS sits in the substrate,
 so the core has no isolated p-well. Each map output drives about 55 to 60 fF
 with its hold capacitor and the next map's input, and couples 0.12 and
-0.21 fF to its own input (failure notes, section 15).
+0.20 fF to its own input (failure notes, section 15). Each switch keeps its
+map-output side at the outer end of its rows, with a vss track between its
+two sides, so that an open switch couples 0.61 to 0.66 fF from the other
+map's output onto a floating hold node (failure notes, section 21).
 
 7. Health test
 ==============
@@ -251,22 +284,22 @@ gives its parameters, computed by ``python3 -m texalo.health_cutoffs``.
 ======================= ======= ==================================================
 Parameter               Value   How it is computed
 ======================= ======= ==================================================
-Design min-entropy H    0.2     lowest estimate at the worst chaotic corner
-                                (compression, 0.225 at tt over 10^6 model bits,
-                                ``make design-entropy`` on 1052e9c), rounded
+Design min-entropy H    0.15    lowest estimate at the worst chaotic corner
+                                (collision, 0.163 at tt over 10^6 model bits,
+                                ``make design-entropy`` on 19d8c90), rounded
                                 down to a step of 0.05
-Repetition cutoff       201     1 + ceil(40/H)
+Repetition cutoff       268     1 + ceil(40/H)
 Proportion window       1024    the standard's window for binary samples
-Proportion cutoff       961     smallest C with P(B >= C) <= 2^-40 for
+Proportion cutoff       984     smallest C with P(B >= C) <= 2^-40 for
                                 B ~ Binomial(1024, 2^-H), summed exactly
 ======================= ======= ==================================================
 
 For independent samples at H, the mean time between false alarms at 10 MS/s
-is 271 h for the repetition test, 33,350 h for the proportion test and
-268.8 h for both. The model's bits are not independent, but the lowest
+is 355.3 h for the repetition test, 57,430 h for the proportion test and
+353.1 h for both. The model's bits are not independent, but the lowest
 estimate already counts their correlation. The false-alarm rate on the
 model's own stream is not measured, and its longest run in 10^6 samples at tt
-is 46, against the cutoff of 201. At ss_cold the source has no entropy and
+is 42, against the cutoff of 268. At ss_cold the source has no entropy and
 the test raises its alarm, as it must.
 
 The following table gives the health test's rows from the CI run above. The
@@ -277,11 +310,11 @@ compares the design with a reference of both tests on every sample.
 Row                     Limit     Result
 ======================= ========= =================================================
 Bench failures          0         0 of 18 cases, 10^6 model bits at tt raise no
-                                  alarm (longest run 46)
+                                  alarm (longest run 42)
 Unknown outputs         0         0 after reset
-Route violations        0         0, stock flow, 164 cells, 15,312 um2 die
-Setup slack             0 or more 43.48 ns slow, 44.13 ns fast, 5% derate
-Hold slack              0 or more 0.389 ns slow, 0.130 ns fast
+Route violations        0         0, stock flow, 177 cells, 15,981 um2 die
+Setup slack             0 or more 43.47 ns slow, 44.13 ns fast, 5% derate
+Hold slack              0 or more 0.399 ns slow, 0.134 ns fast
 ======================= ========= =================================================
 
 The design, its cases and the flow are described in "Texalo online health
@@ -290,10 +323,12 @@ test".
 8. Power
 ========
 
-The supply power of the whole circuit at 10 MS/s and tt is 14.9 uW on the
+The supply power of the whole circuit at 10 MS/s and tt is 16.8 uW on the
 extracted core (power bench, mean over 40 cycles after 10), against the limit
-of 30 uW. The map gate's loaded step gives a supply current of 10.86 uA at tt
-for the two cells, the ladder and the slicer (``make gate`` on 4765235).
+of 30 uW. The map gate's loaded step gives a supply current of 12.42 uA at tt
+for the two cells, the ladder and the slicer (``make gate`` on 19d8c90). The
+map cells draw about a quarter more than before the change of failure notes,
+section 21, which sped up their falling branch.
 
 9. Open rows
 ============
@@ -304,30 +339,41 @@ reason, and each was measured in the run above.
 =============================== ===========================================================
 Row or item                     Best figure and reason
 =============================== ===========================================================
-function                        300 bad bits at ss_cold, every bit a zero; 0 at tt and ff_hot
-lyapunov, spread                0.039 nat/cycle and 69 mV at ss_cold; met at tt and ff_hot
-aperiodic                       6 of 10 mismatch samples aperiodic at tt
-startup_zero, startup_supply    85 and 49 mV at ss_cold; met at tt and ff_hot
-model_lyapunov                  0.874 at ss_cold, where the model settles at one point, a
-                                regression of the triode-load cell (0.009 before); met at
-                                tt (0.083) and ff_hot (0.048)
-core_spread                     168 mV at ss_cold; met at tt (702 mV) and ff_hot (535 mV)
-map gate at every point         code 3 passes at four of five points, none at ss_cold, and
-                                has no neighbour at tt (section 5)
-loop residual                   11.8 mV rms at tt and 10.3 mV at ff_hot against 10 mV
-loop bench CPU time             250 to 264 s a corner in the CI run against 5 minutes, but
-                                up to 337 s in earlier runs with the same iterations
+function                        300 bad bits at ss_cold, every bit the same value (a zero
+                                from the loop bench's start); 0 at tt and ff_hot
+lyapunov, spread                -0.502 nat/cycle and 269 mV at ss_cold; met at tt and
+                                ff_hot
+function_range                  the loop bench stops at tt 1.08 V 0 C on an undecided
+                                slicer cycle; 0 bad bits at the other three ends
+lyapunov_range                  stopped at tt 1.08 V 0 C and refused at tt 1.32 V 0 C
+                                (30.7 mV sample); 0.652 and 0.737 at the 85 C ends
+spread_range                    stopped at tt 1.08 V 0 C (446 mV up to there); 571 to
+                                799 mV at the other three ends
+function_edges                  300 bad bits at tt 1.08 V 27 C, every bit a one; 0 at
+                                1.32 V 27 C
+startup_supply                  60 mV at ss_cold; met at tt and ff_hot
+model_lyapunov                  0.963 at ss_cold, where the model settles into a period of
+                                2, a regression of the triode-load cell (0.009 before);
+                                met at tt (0.026) and ff_hot (0.048)
+core_spread                     294 mV at ss_cold; met at tt (711 mV) and ff_hot (535 mV)
+map gate at every point         code 3 passes at four of five points, none at ss_cold, has
+                                no neighbour at tt, and passes in 8 of 10 mismatch
+                                samples at tt (section 5)
+loop residual                   10.8 mV rms at tt against 10 mV
+loop bench CPU time             736 to 761 s a corner in the CI run against 5 minutes, on
+                                a machine that took 557 s alone for the same iterations
 model design check              passes at tt and ff_hot, periodic at ss_cold
-min_entropy (stretch)           0.223 bit/bit at tt, 0.286 at ff_hot and 0 at ss_cold, the
-                                compression estimate (0.916 and 0.549 from the most
-                                common value alone)
+min_entropy (stretch)           0.159 bit/bit at tt (collision), 0.289 at ff_hot
+                                (compression) and 0 at ss_cold (0.985 and 0.553 from the
+                                most common value alone)
 =============================== ===========================================================
 
-Most open rows share one cause. In the ss process the follower's drop exceeds
-the falling branch's width at every supply and temperature, so the map has no
-chaotic orbit there. A steeper branch would widen it but cannot settle on the
-drawn load in a 45 ns phase, and a narrower drop needs a wider M3 or its body
-at its source, which moves tt into a periodic window (failure notes, sections
-10, 15 and 16). The aperiodic row misses because the map's chaotic windows at
-tt lie between narrow periodic ones. No row above has been declared out of
-reach.
+The rows at ss_cold share one cause. There the follower's drop exceeds the
+falling branch's width, so the map has no chaotic orbit. A steeper branch
+would widen it but cannot settle on the drawn load in a 45 ns phase, and a
+narrower drop needs a wider M3 or its body at its source, which moves tt into
+a periodic window (failure notes, sections 10, 15 and 16). The range rows at
+typical transistors miss at 1.08 V, where the margin to the band split is
+smallest, because the top of the orbit follows the supply while the map's
+fixed point and vertex move about a quarter as much (failure notes, section
+21). No row above has been declared out of reach.

@@ -23,7 +23,8 @@ review of the first drawn core, and cases C11 to C13 from the review of the
 model and the health test. Findings T1 to T5 come from an independent
 review of the kept cell, whose M2 has its gate on vss (failure notes, section
 15), which read only the specification and the cell's and ladder's netlists
-and worked cases with its own scratch decks and its own switches.
+and worked cases with its own scratch decks and its own switches. Case T6
+comes from the range rows at typical transistors.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +96,8 @@ and worked cases with its own scratch decks and its own switches.
    * - DR9
      - A false-alarm rate of 2^-20 latches the alarm within seconds.
      - Defeats the alarm
-     - 2^-40 for both health tests, which gives 268.8 h between false alarms
-       at 10 MS/s for an IID source at the design min-entropy of 0.2.
+     - 2^-40 for both health tests, which gives 353.1 h between false alarms
+       at 10 MS/s for an IID source at the design min-entropy of 0.15.
      - Health bench (health_bench row), and a unit test that recomputes the
        mean times by an independent route.
    * - DR10
@@ -390,13 +391,22 @@ and worked cases with its own scratch decks and its own switches.
    * - T4
      - With M2's gate on vss the map moves 0.93 V/V with vdd at vin = 0.5 V,
        and a 50 mV supply step in 1 ns moves the held sample by 30 mV.
-     - Minor
-     - None needed for the rows. The loop stays chaotic at 1.08 and 1.32 V at
-       tt in the review's decks (0.46 to 0.71 nat/cycle, 0.68 and 0.77 V).
-     - ``make shmoo`` (tt at 1.08, 1.2 and 1.32 V).
+     - Moderate
+     - Partly fixed. On the extracted core at tt the loop meets its rows at
+       1.2 V 0 C and 1.08 V 85 C and keeps its bits at every 1.32 V point,
+       but splits into one band at 1.08 V 27 C and stops on an undecided
+       slicer cycle at 1.08 V 0 C; those rows stand pending (failure notes,
+       section 21).
+     - Range rows, ``make shmoo`` (tt at 1.08, 1.2 and 1.32 V).
    * - T5
      - M4 peaks at 4.28 uA at ff_hot.
      - Minor
-     - None. The cap of 3.6 uA holds at tt (2.62 uA), and power at tt is
-       14.9 uW.
+     - None. M4 is now wider and peaks at 5.65 uA at ff_hot, the cap of
+       3.6 uA holds at tt (3.47 uA), and power at tt is 16.8 uW.
      - ``make gate`` (limiter peak), power bench.
+   * - T6
+     - At tt the loop split or fell into short periods at the range ends.
+     - Moderate
+     - The limiter was widened, the load current raised and the switches
+       redrawn. The 1.08 V misses stay pending (failure notes, section 21).
+     - Range rows, period bench.

@@ -1166,6 +1166,11 @@ alone on an idle machine with about the same iterations took 268 to 337 s,
 because the CPU time per iteration varied by up to 35 % from run to run. The
 budget is therefore not met reliably and stays listed (loop_cpu).
 
+In the clean-clone CI run on 19d8c90 the same transients took 736 to 761 s
+with 386 to 394 thousand iterations, and the tt transient alone on the idle
+machine after that run took 557 s with 386 thousand, so the time per
+iteration varies by more than two times between sessions as well.
+
 21. Loop at the ends of the ranges at typical
 =============================================
 
@@ -1246,7 +1251,7 @@ R1 was chosen against the chaos map. At 5.8 um the ff points at 1.32 V 0 C
 and 1.2 V 85 C fail the map gate, and at 6.4 um or longer the margin at
 1.08 V shrinks further. The following
 table gives attempt C (``signoff sim`` loop and period benches at tt on the
-kept cell, before the commit that kept it).
+kept cell, and the same figures in the clean-clone CI run on 19d8c90).
 
 ============== ========= ====== ======== ========== ========== ==========
 Supply, temp   Bad bits  Ones   Spread   Exponent   Residual   Period

@@ -54,7 +54,7 @@ Register    Bits  Content
 =========== ===== ==========================================
 rct_started 1     a sample has arrived since reset
 rct_value   1     last sample
-rct_count   8     length of the current run, 1 to 201
+rct_count   9     length of the current run, 1 to 268
 apt_index   10    position of the next sample in its window
 apt_value   1     first sample of the current window
 apt_count   11    matches of apt_value in the window so far
@@ -83,25 +83,25 @@ chaotic gives the lowest estimate, and H is that figure rounded down to a step
 of 0.05 bit per bit, so that a small change of the model leaves the cutoffs in
 place. The script writes ``model/design_entropy.txt``, which the generator
 reads. The following table gives that record (``make design-entropy`` on
-1052e9c, seed 1), in bit per bit.
+19d8c90, seed 1), in bit per bit.
 
 ======================= ======== ======== ========
 Estimate                tt       ss_cold  ff_hot
 ======================= ======== ======== ========
-most common value       0.924    0        0.562
-collision               0.330    0        0.407
-Markov                  0.418    0        0.486
-compression             0.225    0        0.291
-t-tuple                 0.442    0        0.472
-longest repeated        0.556    0        0.676
-lowest                  0.225    0        0.291
-noiseless exponent      0.636    -0.838   0.724
+most common value       0.995    0.996    0.557
+collision               0.163    1.000    0.410
+Markov                  0.302    0.008    0.485
+compression             0.187    0        0.291
+t-tuple                 0.448    0        0.470
+longest repeated        0.573    0        0.673
+lowest                  0.163    0        0.291
+noiseless exponent      0.672    -1.465   0.729
 ======================= ======== ======== ========
 
 ss_cold is left out, because the noiseless model settles into a period of 2
-there and every bit is a zero. The source has no entropy at ss_cold, and the
-test is meant to raise its alarm. tt is then the worst corner, its compression
-estimate of 0.225 is the lowest figure, and H is 0.2.
+there and its bits alternate. The source has no entropy at ss_cold, and the
+test is meant to raise its alarm. tt is then the worst corner, its collision
+estimate of 0.163 is the lowest figure, and H is 0.15.
 
 The following table gives the parameters. The RTL defaults must equal the
 generator's output, which a unit test checks, and the testbench takes its
@@ -110,16 +110,16 @@ cutoffs from the generator, so a default that differs fails the bench as well.
 ============ ======= ==================================================
 Parameter    Value   Origin
 ============ ======= ==================================================
-H            0.2     design min-entropy in bit per bit, from
+H            0.15    design min-entropy in bit per bit, from
                      ``model/design_entropy.txt``
-RCT_CUTOFF   201     1 + ceil(40/H)
-APT_CUTOFF   961     binomial critical value, P(B >= 961) = 9.08e-13
+RCT_CUTOFF   268     1 + ceil(40/H)
+APT_CUTOFF   984     binomial critical value, P(B >= 984) = 5.15e-13
 APT_WINDOW   1024    window of the standard for binary samples
 ============ ======= ==================================================
 
 For an IID source whose likelier value has probability 2^-H, a repetition
 alarm can end any run that follows a change of value. Because the count
-includes the window's first sample, an adaptive proportion alarm needs 960
+includes the window's first sample, an adaptive proportion alarm needs 983
 matches among the other 1023 samples after a first sample of the likelier
 value, a little less likely than the binomial tail that sets the cutoff. The
 following table gives the mean times between false alarms at 10 MS/s for such
@@ -129,9 +129,9 @@ Markov chain of the run length, and a direct binomial sum for the window).
 ============================ ===========
 Test                         Mean time
 ============================ ===========
-repetition count             271 h
-adaptive proportion          33,350 h
-both                         268.8 h
+repetition count             355.3 h
+adaptive proportion          57,430 h
+both                         353.1 h
 ============================ ===========
 
 The figures are printed by the generator::
@@ -142,7 +142,7 @@ These rates hold only for independent samples, and the model's bits are not
 independent. The lowest estimate already counts their correlation, because
 the Markov, compression and tuple estimates see it. The false-alarm rate of
 the repetition test on the model's own stream is not measured. Its longest run
-in 10^6 samples at tt is 46, against the cutoff of 201 (section 4).
+in 10^6 samples at tt is 42, against the cutoff of 268 (section 4).
 
 4. Verification
 ===============
@@ -169,16 +169,16 @@ The following table lists the cases with the design's cutoffs.
 Case                  Stimulus                                         Expected alarm
 ===================== ================================================ ====================
 healthy_model         10^6 model bits                                  none
-stuck_zero, stuck_one constant stream                                  at sample 201
+stuck_zero, stuck_one constant stream                                  at sample 268
 model_then_stuck_zero 5000 model bits, then a constant stream          at the reference's
-model_then_stuck_one                                                   sample, 1 to 201
-apt_biased_one        31 evenly spread zeros in every window           in the first window
+model_then_stuck_one                                                   sample, 1 to 268
+apt_biased_one        20 evenly spread zeros in every window           in the first window
 apt_biased_zero       the same with the values exchanged               in the first window
-apt_at_cutoff         exactly 961 matches a window                     in the first window
-apt_below_cutoff      exactly 960 matches in each of 4 windows         none
+apt_at_cutoff         exactly 984 matches a window                     in the first window
+apt_below_cutoff      exactly 983 matches in each of 4 windows         none
 apt_first_minority    biased window that opens with the rarer value    in the second window
 alarm_sticky          alarm, then 2048 alternating samples             stays asserted
-reset_clears          alarm, mid-cycle reset, two runs of 200 across   cleared at once, then
+reset_clears          alarm, mid-cycle reset, two runs of 267 across   cleared at once, then
                       a reset                                          none
 run_fair_coin         fair-coin trials at C = 3                        see below
 window_fair_coin      fair-coin trials at W = 16, C = 13               see below
@@ -202,15 +202,15 @@ and asserts a second reset in mid-cycle. It counts every sample at which alarm
 is x or z.
 
 The following table gives the results of ``signoff sim signoff/texalo.toml
-health --corner tt`` (``make health``) on 1052e9c, with Icarus Verilog 13.
+health --corner tt`` in the clean-clone CI run on 19d8c90, with Icarus Verilog 13.
 
 ============================== ====== ============================
 Figure                         Limit  Result
 ============================== ====== ============================
 health.failures                0      0 of 18
 health.unknown_outputs         0      0
-healthy stream, ones                  475,239 of 10^6
-healthy stream, longest run           46
+healthy stream, ones                  500,231 of 10^6
+healthy stream, longest run           42
 mean wait at C = 3                    7.0044 (exact 7, +0.29 sd)
 alarm at the third sample             0.25095 (exact 0.25, +0.69 sd)
 run completions at C = 3              0.12493 (exact 0.125, -0.34 sd)
@@ -219,9 +219,9 @@ window alarms at W = 16               0.0178 (exact 0.01758, +0.41 sd)
 
 The planted fault ``tests/faults/apt_count_not_restarted.patch`` keeps the
 adaptive proportion count running from one window into the next. The bench
-reports 6 failures with it (``signoff sim signoff/texalo.toml health --corner
-tt`` on a copy of 1052e9c with the patch applied) (healthy_model, both model_then_stuck cases,
-apt_below_cutoff, apt_first_minority and run_fair_coin).
+reports 6 failures with it in the fault run of the clean-clone CI run on
+19d8c90 (healthy_model, both model_then_stuck cases, apt_below_cutoff,
+apt_first_minority and run_fair_coin).
 
 5. Physical implementation
 ==========================
@@ -235,21 +235,21 @@ edge, and alarm is given 20 ns to the host. Timing is repaired after the clock
 tree is built, and a hook at the final report prints the worst slack of each
 corner on its own.
 
-The following table gives the results of ``signoff sim signoff/texalo.toml
-health_flow`` on 1052e9c, which runs ``python3 benches/health_flow.py`` on one
-thread.
+The following table gives the results of the health_flow bench in the
+clean-clone CI run on 19d8c90, which runs ``python3 benches/health_flow.py``
+on one thread.
 
 ============================ ========= ===========
 Figure                       Limit     Result
 ============================ ========= ===========
 route violations             0         0
-setup slack, slow            0 or more 43.48 ns
+setup slack, slow            0 or more 43.47 ns
 setup slack, fast            0 or more 44.13 ns
-hold slack, slow             0 or more 0.389 ns
-hold slack, fast             0 or more 0.130 ns
-standard cells                         164
-die area                               15,312 um2
-flow CPU time                          68 s
+hold slack, slow             0 or more 0.399 ns
+hold slack, fast             0 or more 0.134 ns
+standard cells                         177
+die area                               15,981 um2
+flow CPU time                          134 s
 ============================ ========= ===========
 
 Route violations count the detailed router's DRC errors and the nets with

@@ -99,42 +99,43 @@ an estimate. It places a decade's variance at one corner, treats the band from
 nodes as independent, because each is driven by a map cell of its own.
 
 The following table gives the split at tt (``signoff sim signoff/texalo.toml
-model --corner tt`` on 1052e9c), as the model uses it.
+model`` bench at tt in the clean-clone CI run on 19d8c90), as the model uses
+it.
 
 ================= ========== ========== ==================
 Band              rms        a_k        correlation time
 ================= ========== ========== ==================
-100 Hz to 1 kHz   0.073 mV   0.9998     5,033 cycles
-1 kHz to 10 kHz   0.075 mV   0.9980     503 cycles
-10 kHz to 100 kHz 0.084 mV   0.9803     50 cycles
-100 kHz to 1 MHz  0.146 mV   0.8198     5.0 cycles
-1 MHz to 1 THz    0.630 mV   fresh
-slow bands        0.198 mV
-total             0.661 mV
+100 Hz to 1 kHz   0.075 mV   0.9998     5,033 cycles
+1 kHz to 10 kHz   0.076 mV   0.9980     503 cycles
+10 kHz to 100 kHz 0.086 mV   0.9803     50 cycles
+100 kHz to 1 MHz  0.153 mV   0.8198     5.0 cycles
+1 MHz to 1 THz    0.657 mV   fresh
+slow bands        0.206 mV
+total             0.688 mV
 kT/C of 25 fF     0.407 mV
 ================= ========== ========== ==================
 
-The total at the five inputs runs from 0.539 mV (0.75 V) to 0.882 mV (0.6 V).
+The total at the five inputs runs from 0.512 mV (0.3 V) to 0.957 mV (0.6 V).
 The map cell's gain lifts the noise above kT/C on the steep branch near 0.6 V,
-and the map II gate adds capacitance, which lowers it elsewhere. Only 8 % of
+and the map II gate adds capacitance, which lowers it elsewhere. Only 9 % of
 the noise power lies below 1 MHz in this cell, so the slow drift hardly
 changes the model's figures.
 
 The kit's rhigh is a compiled r3_cmc model, so its thermal noise was checked
 before any noise figure was used. ``benches/model_resistor_noise.sp`` feeds
-an rhigh of R1's size (0.5/8.5 um) and one ladder segment (0.5/2 um) with a
+an rhigh of R1's size (0.5/6 um) and one ladder segment (0.5/2 um) with a
 test current and compares the noise density at 1 MHz with 4kTR of the
 impedance read at the same node. It also integrates the noise of that
 resistor across one hold capacitor and compares it with kT/C of the
 capacitance read at 1 GHz. The model bench repeats the check at every corner,
-and the following table gives it at tt (clean-clone CI run on e217763).
+and the following table gives it at tt (clean-clone CI run on 19d8c90).
 
 ============================================== ======
 Check at tt                                    Ratio
 ============================================== ======
 R1 density squared over 4kTR                   1.000
 ladder segment density squared over 4kTR       1.000
-R1 across C2, integrated rms over sqrt(kT/C)   1.004
+R1 across C2, integrated rms over sqrt(kT/C)   1.003
 ============================================== ======
 
 4. Model bench
@@ -181,42 +182,44 @@ offset_check                           1 where the exponent is 0.3 or more and n
 
 In the models configuration the transistor loop runs on the extracted
 chaos_core. The following table gives the figures of the clean-clone CI run
-(``bash .ci/run`` on commit e217763).
+(``bash .ci/run`` on commit 19d8c90).
 
 ====================================== ======== ======== ========
 Figure                                 tt       ss_cold  ff_hot
 ====================================== ======== ======== ========
-lyapunov                               0.635    -0.834   0.724
-lyapunov_noisy                         0.611    -0.843   0.715
-lyapunov_transistor                    0.718    0.039    0.676
-lyapunov_transistor_sem                0.027    0.025    0.038
-lyapunov_error                         0.083    0.874    0.048
-min_entropy_most_common_value          0.916    0        0.549
-min_entropy_collision                  0.325    0        0.396
-min_entropy_markov                     0.417    0        0.479
-min_entropy_compression                0.223    0        0.286
-min_entropy_t_tuple                    0.463    0        0.461
-min_entropy_longest_repeated_substring 0.627    0        0.614
-min_entropy                            0.223    0        0.286
-ones_share                             0.474    0        0.320
-noise_sigma_mv                         0.661    0.578    0.712
-noise_fresh_mv                         0.630    0.549    0.688
-noise_slow_mv                          0.198    0.181    0.183
-offset_lyapunov_min                    0.481    -1.092   0.655
+lyapunov                               0.670    -1.465   0.731
+lyapunov_noisy                         0.673    -1.481   0.719
+lyapunov_transistor                    0.696    -0.502   0.683
+lyapunov_transistor_sem                0.031    0.004    0.023
+lyapunov_error                         0.026    0.963    0.048
+min_entropy_most_common_value          0.985    0.988    0.553
+min_entropy_collision                  0.159    1        0.400
+min_entropy_markov                     0.301    0.008    0.482
+min_entropy_compression                0.184    0        0.289
+min_entropy_t_tuple                    0.424    0        0.464
+min_entropy_longest_repeated_substring 0.571    0        0.670
+min_entropy                            0.159    0        0.289
+ones_share                             0.501    0.5      0.322
+noise_sigma_mv                         0.688    0.607    0.710
+noise_fresh_mv                         0.657    0.576    0.687
+noise_slow_mv                          0.206    0.192    0.180
+offset_lyapunov_min                    0.660    -1.997   0.678
 offset_periodic                        0        1        0
 ====================================== ======== ======== ========
 
 The model meets the agreement row at tt and ff_hot. At ss_cold the model
-settles at one point, while the transistor loop stays on a 69 mV orbit whose
-DC slopes give 0.039 nat/cycle, so the row misses there by 0.874. The design
+settles into a period of 2, while the transistor loop stays on a 269 mV orbit
+whose DC slopes give -0.502 nat/cycle, so the row misses there by 0.963. The design
 check passes at tt and ff_hot and fails at ss_cold. The model is not changed
 to follow the transistors, because its tables must be the DC sweep.
 
-The compression estimate is the lowest at tt and ff_hot, so min_entropy
-misses the stretch row's 0.9 bit/bit at both. The most-common-value estimate
-alone would give 0.916 at tt, because the bits are nearly balanced there, but
-the orbit's correlation from one cycle to the next shows in every other
-estimate. At ss_cold every bit is a zero and every estimate is 0.
+The collision estimate is the lowest at tt and the compression estimate at
+ff_hot, so min_entropy misses the stretch row's 0.9 bit/bit at both. The
+most-common-value estimate alone would give 0.985 at tt, because the bits are
+nearly balanced there, but the orbit's correlation from one cycle to the next
+shows in every other estimate. At ss_cold the model's bits alternate in a
+period of 2, so the most-common-value and collision estimates stay high while
+the Markov, compression and tuple estimates fall to 0 or nearly 0.
 
 5. Min-entropy
 ==============
@@ -273,22 +276,22 @@ on each table with noise off for 300 cycles after 1000, and writes
 .. image:: map_codes.png
 
 The following table gives the model exponent (nat/cycle) of each code over
-those 300 cycles, from the run plotted above (``make bifurcation`` with the
-cell of 4765235). A period of 8 or fewer is given in parentheses.
+those 300 cycles, from the run plotted above (``make bifurcation`` on
+19d8c90). A period of 8 or fewer is given in parentheses.
 
 ===== =========== =========== ===========
 Code  tt          ss_cold     ff_hot
 ===== =========== =========== ===========
-0     -2.773 (1)  -1.445 (1)  -2.676 (1)
-1     -0.362 (1)  -0.191 (1)  -1.575 (1)
-2     0.155       -0.684 (2)  0.700
-3     0.557       -0.838 (2)  0.711
-4     -1.056 (2)  -2.450 (1)  0.731
-5     -0.014 (4)  -4.330 (1)  -0.270 (4)
-6     0.391       -4.197 (1)  0.787
-7     0.464       -3.460 (1)  0.959
+0     -3.071 (1)  -2.582 (1)  -3.032 (1)
+1     -0.741 (1)  -1.004 (1)  -0.064 (1)
+2     0.141       -0.149 (2)  0.411
+3     0.665       -1.465 (2)  0.711
+4     0.669       -0.770 (2)  0.493
+5     0.756       -1.000 (1)  -1.455 (3)
+6     -0.684 (2)  -2.892 (1)  -1.148 (3)
+7     -0.617 (4)  -2.718 (1)  -2.375 (3)
 ===== =========== =========== ===========
 
 At ss_cold every code settles to one point or a period of 2, so the model
-there gives a negative exponent. At tt only codes 2, 3, 6 and 7 are
-aperiodic, and codes 2, 6 and 7 keep to one band (all ones).
+there gives a negative exponent. At tt codes 2 to 5 are aperiodic, and code 2
+keeps to one band (all ones).

@@ -1,8 +1,8 @@
 # Texalo
 
-Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with source resistor R1 and a load of M2, a PMOS in triode with its gate on vss, in series with the rhigh resistor R2. The specification's cell biases M2 at VB. Its gate is on vss instead, because with M2 at vb the falling branch could not settle on the drawn load (failure notes, section 15), and this departure stands open in `signoff/pending` (map_cell_m2_bias). M5, an 8:1 mirror fed from vb, caps M1's current, and a wide M3 source follower in parallel has its drain fed through an M4 PMOS limiter at vb, which caps the crossbar current near 3 uA. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a ladder of rhigh taps under a PMOS diode, with three select pins, sets vb.
+Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with source resistor R1 and a load of M2, a PMOS in triode with its gate on vss, in series with the rhigh resistor R2. The specification's cell biases M2 at VB. Its gate is on vss instead, because with M2 at vb the falling branch could not settle on the drawn load (failure notes, section 15), and this departure stands open in `signoff/pending` (map_cell_m2_bias). M5, a mirror of about 7.7:1 fed from vb, caps M1's current, and a wide M3 source follower in parallel has its drain fed through an M4 PMOS limiter at vb, which caps the crossbar current near 3 uA. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a ladder of rhigh taps under a PMOS diode, with three select pins, sets vb.
 
-On the drawn core the loop is chaotic at tt and ff_hot with 0 bad bits, and every row of the specification is met at both except the aperiodic row, because four of the ten mismatch samples at tt fall into short periods, and the stretch row min_entropy, whose lowest estimate (compression) gives 0.223 and 0.286 bit per bit. The loop is not chaotic at ss_cold, nor anywhere in the ss process, because there the follower's drop exceeds the width of the falling branch, so every bit at ss_cold is a zero. The IP is therefore not signed off.
+On the drawn core the loop is chaotic at the tt and ff_hot corners with 0 bad bits, and every row of the specification is met at both except the stretch row min_entropy, whose lowest estimate gives 0.159 and 0.289 bit per bit. At typical transistors over the supply and temperature ranges the loop is chaotic with 0 bad bits at 1.2 V 0 C, at 1.08 V 85 C and at every 1.32 V point, and aperiodic at all seven points that are checked. At 1.08 V 27 C its orbit splits into one band and every bit is a one (300 bad bits, 211 mV). At 1.08 V 0 C the loop bench stops at a cycle where the slicer has not decided a sample 6 mV above mid-supply, and at 1.32 V 0 C one sample misses the DC map by 30.7 mV, so no exponent is given there. The rows function_range, lyapunov_range, spread_range and function_edges therefore stand pending (failure notes, section 21). The loop is not chaotic at ss_cold, because there the follower's drop exceeds the width of the falling branch, so every bit at ss_cold is the same value (a zero from the loop bench's start). The IP is therefore not signed off.
 
 ## 1. Block diagram
 
@@ -38,56 +38,67 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it
 
 ## 2. Results
 
-The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI run on commit f48c968 (`bash .ci/run` in a fresh clone beside a copy of the shared folder, HOME empty, the lock check passing). Only SIGNOFF PASS is signed off.
+The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI run on commit 19d8c90 (`bash .ci/run` in a fresh clone beside a copy of the shared folder, HOME empty, the lock check passing). Only SIGNOFF PASS is signed off.
 
-The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4), and its figures come from that run, which gave the same figures as the run on e217763 that the datasheet names. chaos_core is the netlist that Magic extracts from the drawn core, while the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
+The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4), and its figures come from that run. chaos_core is the netlist that Magic extracts from the drawn core, while the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt, bad bits of 300 | 0 | 0 | | | extracted | met |
 | function, bad bits of 300 | 0 | 0 | 300 | 0 | extracted | open |
-| lyapunov (nat/cycle) | 0.05 or more | 0.718 | 0.039 | 0.676 | extracted | open |
-| spread of out_1 (mV) | 400 or more | 683 | 69 | 509 | extracted | open |
-| aperiodic, share of 10 samples | 0.9 or more | 0.6 | | | extracted | open |
-| startup_zero (mV) | 100 or more | 680 | 85 | 140 | extracted | open |
-| startup_supply (mV) | 100 or more | 479 | 49 | 483 | extracted | open |
+| lyapunov (nat/cycle) | 0.05 or more | 0.696 | -0.502 | 0.683 | extracted | open |
+| spread of out_1 (mV) | 400 or more | 698 | 269 | 523 | extracted | open |
+| aperiodic, share of 10 samples | 0.9 or more | 0.9 | | | extracted | met |
+| startup_zero (mV) | 100 or more | 681 | 241 | 468 | extracted | met |
+| startup_supply (mV) | 100 or more | 686 | 60 | 484 | extracted | open |
 | bias_startup, ladder current (uA) | 1.0 or more | 2.01 | 1.22 | 3.65 | schematic | met |
-| offset sigma, 30 samples (mV) | 15 or less | 10.0 | 8.8 | 11.6 | extracted | met |
-| power (uW) | 30 or less | 14.9 | | | extracted | met |
-| model_lyapunov (nat/cycle) | 0.1 or less | 0.083 | 0.874 | 0.048 | model, extracted | open |
-| min_entropy, stretch (bit/bit) | 0.9 or more | 0.223 | 0 | 0.286 | model | printed |
+| offset sigma, 30 samples (mV) | 15 or less | 8.6 | 7.4 | 10.0 | extracted | met |
+| power (uW) | 30 or less | 16.8 | | | extracted | met |
+| model_lyapunov (nat/cycle) | 0.1 or less | 0.026 | 0.963 | 0.048 | model, extracted | open |
+| min_entropy, stretch (bit/bit) | 0.9 or more | 0.159 | 0 | 0.289 | model | printed |
 | health_bench, failures | 0 | 0 | | | Icarus | met |
 | health_reset, unknown outputs | 0 | 0 | | | Icarus | met |
 | health_route, violations | 0 | 0 | | | stock flow | met |
-| health_setup, slack (ns) | 0 or more | 43.48 | | | stock flow | met |
-| health_hold, slack (ns) | 0 or more | 0.130 | | | stock flow | met |
-| core_spread, core alone (mV) | 400 or more | 702 | 168 | 535 | extracted | open |
+| health_setup, slack (ns) | 0 or more | 43.47 | | | stock flow | met |
+| health_hold, slack (ns) | 0 or more | 0.134 | | | stock flow | met |
+| core_spread, core alone (mV) | 400 or more | 711 | 294 | 535 | extracted | open |
 
-model_lyapunov at ss_cold is a regression of the triode-load cell (4765235). It was met there before (0.009), when model and loop both settled at one point, and now the loop stays on a 69 mV orbit while the model settles. min_entropy is the lowest of the estimates of NIST SP 800-90B, sections 6.3.1 to 6.3.6, on 100k noisy model bits, and the compression estimate gives it at tt and ff_hot. The most-common-value estimate alone gives 0.916 and 0.549, because it sees only the bias. All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
+The following table gives the rows at typical transistors inside the supply and temperature ranges, from the same run. The first three are the specification's, the others the project's own (`signoff/texalo.toml`). "Stopped" marks the point where the loop bench ends on an undecided slicer cycle, and "refused" one where a sample misses the DC map by more than the exponent's 30 mV pair check.
 
-The loop bench also prints its residual against the DC map, 11.8 mV rms at tt, 4.9 mV at ss_cold and 10.3 mV at ff_hot, against a budget of 10 mV, and the least time from the slicer's decision to ph2 rising, 0.22, 0.43 and 0.51 ns. At ss_cold the loop stays on a 69 mV orbit with hold1 below mid-supply. Of the ten mismatch samples at tt, four settle into periods of 2, 5, 6 and 2. The map's chaotic windows at tt lie between narrow periodic ones, and the two cells' mismatch moves them apart (failure notes, section 15).
+| Row | Limit | 1.08 V 0 C | 1.08 V 85 C | 1.32 V 0 C | 1.32 V 85 C | 1.08 V 27 C | 1.32 V 27 C | 1.2 V 0 C | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_range, bad bits | 0 | stopped | 0 | 0 | 0 | | | | open |
+| lyapunov_range (nat/cycle) | 0.05 or more | stopped | 0.652 | refused | 0.737 | | | | open |
+| spread_range (mV) | 400 or more | stopped | 571 | 799 | 615 | | | | open |
+| function_edges, bad bits | 0 | | | | | 300 | 0 | | open |
+| function_cold, bad bits | 0 | | | | | | | 0 | met |
+| aperiodic_ends, _edges, _cold | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |
 
-The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. In the CI run its transient took 256, 250 and 246 s at tt, ss_cold and ff_hot (ngspice's elapsed time), against a budget of 5 minutes that earlier runs with the same iterations missed, so the budget stays listed in `signoff/pending` (failure notes, section 20).
+model_lyapunov at ss_cold is a regression of the triode-load cell (4765235). It was met there before (0.009), when model and loop both settled at one point, and now the loop stays on a 269 mV orbit while the model settles into a period of 2. min_entropy is the lowest of the estimates of NIST SP 800-90B, sections 6.3.1 to 6.3.6, on 100k noisy model bits, which is the collision estimate at tt and the compression estimate at ff_hot. The most-common-value estimate alone gives 0.985 and 0.553, because it sees only the bias. All four planted faults were caught in that run: limiter_gate_to_vdd by the map gate, r1_tenth_length by the model's own check (`make model-check`), apt_count_not_restarted by the health bench, and core_inputs_crossed by LVS.
 
-The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code at five points (the three corners, ff at 1.08 V 85 C and tt at 1.2 V 85 C), prints w, d and w - d with the verdict against the specification's limits beside its own, and runs a loaded step of the two-cell loop with the drawn core's wiring (`benches/core_loads.spice`) at each point. On 4765235 code 3 passes with its loaded step at four points (tt 0.569 nat/cycle, 722 mV, limiter 2.62 uA, step residual 7.0 mV rms), both 5 mV shifts of the map pass at tt, and code 3 passes in 10 of 10 mismatch samples at tt. It fails at ss_cold (w - d -0.076 V), where no code passes, and has no passing neighbour at tt. The attempts behind the cell, and the chaos map over process, supply and temperature (`make shmoo`, every ff point and eight of twelve tt points pass, no ss point), are in the failure notes, sections 15 and 16. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`), and the chaos map in `doc/shmoo.png`.
+The loop bench also prints its residual against the DC map, 10.8 mV rms at tt, 10.4 mV at ss_cold and 9.4 mV at ff_hot, against a budget of 10 mV, and the least time from the slicer's decision to ph2 rising, 0.15, 0.08 and 0.70 ns. At ss_cold the loop stays on a 269 mV orbit with hold1 below mid-supply. Of the ten mismatch samples at tt, one settles into a period of 5. The map's chaotic windows at tt lie between narrow periodic ones, and the two cells' mismatch moves them apart (failure notes, section 15).
+
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. In the CI run its transient took 736, 746 and 761 s at tt, ss_cold and ff_hot (ngspice's elapsed time, 386 to 394 thousand Newton iterations, as in earlier runs that took 250 to 264 s), against a budget of 5 minutes, so the budget stays listed in `signoff/pending` (failure notes, section 20). Alone on the same machine after that run, the tt transient took 557 s.
+
+The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code at five points (the three corners, ff at 1.08 V 85 C and tt at 1.2 V 85 C), prints w, d and w - d with the verdict against the specification's limits beside its own, and runs a loaded step of the two-cell loop with the drawn core's wiring (`benches/core_loads.spice`) at each point. On 19d8c90 code 3 passes with its loaded step at four points (tt 0.572 nat/cycle, 726 mV, limiter 3.47 uA, step residual 6.8 mV rms), and both 5 mV shifts of the map pass at those four, but code 3 passes in only 8 of 10 mismatch samples at tt. It fails at ss_cold (w - d -0.076 V), where no code passes, and has no passing neighbour at tt. The attempts behind the cell, and the chaos map over process, supply and temperature (`make shmoo`, every ff point, ten of twelve tt points and five of twelve ss points pass), are in the failure notes, sections 15, 16 and 21. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`), and the chaos map in `doc/shmoo.png`.
 
 The CI run on f48c968 took 17 min 32 s of wall time and 5590 s (93 min) of CPU time on 8 cores.
 
 ## 3. Layout
 
-chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track, a supply or an empty track beside every hold and output track, and an empty track between hold2 and vb. Map II, S1, map I and S2 are placed left of the comparator's input axis, map II mirrored so that its input and output both face S1. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis with its two halves and their routing mirrored about it. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
+chaos_core is drawn in Magic by `layout/chaos_core.tcl`, and `make layout` writes `build/layout/chaos_core.gds`. The map cells, the switches and the comparator are leaf blocks whose Metal4 risers meet one band of Metal5 tracks, with one net on each track, a supply or an empty track beside every hold and output track, and an empty track between hold2 and vb. Map II, S1, map I and S2 are placed left of the comparator's input axis, map II mirrored so that its input and output both face S1. S3 and the dummy map are mirror images of S2 and map I on its right, so hold1 and vref_held see the same switch, capacitor and map input. Each switch has its a side (the map output) at the outer end of its rows and its leftmost riser, with a vss track between its a and b tracks, so that an open switch couples 0.61 to 0.66 fF from the other map's output onto a floating hold node. Each 25 fF cap_cmim sits over its own switch, and the comparator is placed above the axis with its two halves and their routing mirrored about it. Every port and the probed nets hold1, hold2, out1, out2 and vref_held are labelled on Metal5.
 
 ![chaos_core layout](doc/chaos_core.png)
 
 The drawing is made by `doc/plot_core.py` from the GDS after `make layout`. The script reads every width and length of the map cell from `build/netlist/map_cell.spice` when it runs, so a resized schematic needs only `make netlist layout`. The map cell's two rhigh resistors hang below its rows as combs of segments in series. `make core-loads` extracts the GDS, rewrites `benches/core_loads.spice` (the drawn core's wiring on the hold and output nodes, which the map gate's loaded step adds) and prints the couplings of each map's output to its own input and of hold2 to vb.
 
-`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 59.9 x 76.4 um (4577 um2), and `make core-loads` on 4765235 finds 257.9 fF of extracted wiring capacitance in it. Each map output drives about 55 to 60 fF with its hold capacitor and the next map's input, and couples 0.12 and 0.21 fF to its own input (failure notes, section 15). Every NMOS sits in the substrate, so the core has no isolated p-well and no junction beyond what Magic extracts. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um).
+`signoff run signoff/core.toml` in the same CI run gives zero DRC errors, an LVS match, and the planted fault core_inputs_crossed caught by LVS. The core measures 59.9 x 75.6 um (4530 um2), and `make core-loads` on 19d8c90 finds 258.4 fF of extracted wiring capacitance in it. Each map output drives about 55 to 60 fF with its hold capacitor and the next map's input, and couples 0.12 and 0.21 fF to its own input (failure notes, section 15). Every NMOS sits in the substrate, so the core has no isolated p-well and no junction beyond what Magic extracts. The own rule script finds no LU.b or wide-metal spacing violation on the core's GDS (worst N+ distance to a substrate tie 10.3 um).
 
 ## 4. Model and health test
 
 texalo_model (`model/texalo_model.sv`) iterates h2(n) = f_I(h1(n)) + e1(n) and h1(n+1) = f_II(h2(n)) + e2(n) on the same-corner DC table of map_cell at the default code. The hold noise e1 and e2 is a seeded Gaussian draw every cycle for the part above 1 MHz that `.noise` gives for a hold node, plus a slow first-order drift for each decade below it. These figures are estimates, because ngspice has no periodic noise analysis. The model bench (`benches/model.py`) runs the DC sweep, the noise decks and its own 300-cycle transistor loop at each corner, and the model for 100k cycles with noise off and on, and prints every min-entropy estimate of NIST SP 800-90B, sections 6.3.1 to 6.3.6, with their lowest. The model is described in "Texalo loop model".
 
-health_test (`rtl/health_test.sv`) runs the repetition count and adaptive proportion tests of NIST SP 800-90B, section 4.4, at 2^-40 each, with a design min-entropy of 0.2 bit per bit (cutoffs 201 and 961 in a window of 1024), which `make design-entropy` takes from the lowest estimate at the model's worst chaotic corner. Its benches run in Icarus Verilog and compare the design with a reference of both tests on every sample, and `flow/run.sh` takes it through the PDK's stock OpenROAD flow at 10 MHz with the slow and fast corners and a 5% derate. It is described in "Texalo online health test".
+health_test (`rtl/health_test.sv`) runs the repetition count and adaptive proportion tests of NIST SP 800-90B, section 4.4, at 2^-40 each, with a design min-entropy of 0.15 bit per bit (cutoffs 268 and 984 in a window of 1024), which `make design-entropy` takes from the lowest estimate at the model's worst chaotic corner. Its benches run in Icarus Verilog and compare the design with a reference of both tests on every sample, and `flow/run.sh` takes it through the PDK's stock OpenROAD flow at 10 MHz with the slow and fast corners and a 5% derate. It is described in "Texalo online health test".
 
 ## 5. Use
 

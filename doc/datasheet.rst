@@ -156,18 +156,18 @@ and temperature ranges, from the same run (loop and period benches).
 slicer has not decided, and "refused" one where a sample misses the DC map by
 more than the exponent's 30 mV pair check.
 
-============== ========= ======== ========== ========= ==========
-Supply, temp   Bad bits  Spread   Exponent   Residual  Aperiodic
+============== ========= ======== =========== ========= ==========
+Supply, temp   Bad bits  Spread   Exponent    Residual  Aperiodic
                          (mV)     (nat/cycle) rms (mV)
-============== ========= ======== ========== ========= ==========
-1.08 V, 0 C    stopped   stopped  stopped    stopped   yes
-1.08 V, 27 C   **300**   **211**  0.624      10.3      yes
-1.08 V, 85 C   0         571      0.652      10.6      yes
-1.20 V, 0 C    0         747      0.692      10.8      yes
-1.32 V, 0 C    0         799      refused    11.6      yes
-1.32 V, 27 C   0         742      0.718      10.6      yes
-1.32 V, 85 C   0         615      0.737      10.5      yes
-============== ========= ======== ========== ========= ==========
+============== ========= ======== =========== ========= ==========
+1.08 V, 0 C    stopped   stopped  stopped     stopped   yes
+1.08 V, 27 C   **300**   **211**  0.624       10.3      yes
+1.08 V, 85 C   0         571      0.652       10.6      yes
+1.20 V, 0 C    0         747      0.692       10.8      yes
+1.32 V, 0 C    0         799      refused     11.6      yes
+1.32 V, 27 C   0         742      0.718       10.6      yes
+1.32 V, 85 C   0         615      0.737       10.5      yes
+============== ========= ======== =========== ========= ==========
 
 At 1.08 V 0 C the bench stops at cycle 38, where hold1 lies 6.0 mV above
 mid-supply, with 0 bad bits and 446 mV up to there. At 1.08 V 27 C the orbit

@@ -1181,19 +1181,19 @@ loop period --corner tt --samples 0`` on 5e5cd43 with the rows added), the
 extracted loop of the triode-load cell failed at most ends. The following
 table gives the loop bench's figures and the period bench's verdict.
 
-============== ========= ====== ======== ========== ==========
-Supply, temp   Bad bits  Ones   Spread   Exponent   Period
+============== ========= ====== ======== =========== ==========
+Supply, temp   Bad bits  Ones   Spread   Exponent    Period
                                 (mV)     (nat/cycle)
-============== ========= ====== ======== ========== ==========
-1.08 V, 0 C    300       0      363      0.061      4
-1.08 V, 27 C   300       0      395      0.455      none
-1.08 V, 85 C   300       0      364      0.530      none
-1.20 V, 0 C    300       0      454      0.482      none
-1.20 V, 27 C   0         105    683      0.718      none
-1.32 V, 0 C    300       0      529      0.430      none
-1.32 V, 27 C   0         120    692      0.544      5
-1.32 V, 85 C   0         99     599      0.606      none
-============== ========= ====== ======== ========== ==========
+============== ========= ====== ======== =========== ==========
+1.08 V, 0 C    300       0      363      0.061       4
+1.08 V, 27 C   300       0      395      0.455       none
+1.08 V, 85 C   300       0      364      0.530       none
+1.20 V, 0 C    300       0      454      0.482       none
+1.20 V, 27 C   0         105    683      0.718       none
+1.32 V, 0 C    300       0      529      0.430       none
+1.32 V, 27 C   0         120    692      0.544       5
+1.32 V, 85 C   0         99     599      0.606       none
+============== ========= ====== ======== =========== ==========
 
 Three causes were found, with DC sweeps of the cell and a scratch loop of two
 cells, their switches and capacitors with ideal phases and the drawn core's
@@ -1253,19 +1253,19 @@ and 1.2 V 85 C fail the map gate, and at 6.4 um or longer the margin at
 table gives attempt C (``signoff sim`` loop and period benches at tt on the
 kept cell, and the same figures in the clean-clone CI run on 19d8c90).
 
-============== ========= ====== ======== ========== ========== ==========
-Supply, temp   Bad bits  Ones   Spread   Exponent   Residual   Period
+============== ========= ====== ======== =========== ========== ==========
+Supply, temp   Bad bits  Ones   Spread   Exponent    Residual   Period
                                 (mV)     (nat/cycle) rms (mV)
-============== ========= ====== ======== ========== ========== ==========
-1.08 V, 0 C    stopped   49     446      none       none       none
-1.08 V, 27 C   300       300    211      0.624      10.3       none
-1.08 V, 85 C   0         168    571      0.652      10.6       none
-1.20 V, 0 C    0         170    747      0.692      10.8       none
-1.20 V, 27 C   0         156    698      0.696      10.8       none
-1.32 V, 0 C    0         159    799      refused    11.6       none
-1.32 V, 27 C   0         147    742      0.718      10.6       none
-1.32 V, 85 C   0         96     615      0.737      10.5       none
-============== ========= ====== ======== ========== ========== ==========
+============== ========= ====== ======== =========== ========== ==========
+1.08 V, 0 C    stopped   49     446      none        none       none
+1.08 V, 27 C   300       300    211      0.624       10.3       none
+1.08 V, 85 C   0         168    571      0.652       10.6       none
+1.20 V, 0 C    0         170    747      0.692       10.8       none
+1.20 V, 27 C   0         156    698      0.696       10.8       none
+1.32 V, 0 C    0         159    799      refused     11.6       none
+1.32 V, 27 C   0         147    742      0.718       10.6       none
+1.32 V, 85 C   0         96     615      0.737       10.5       none
+============== ========= ====== ======== =========== ========== ==========
 
 At 1.08 V and 0 C the bench stops at cycle 38, where hold1 lies 6.0 mV above
 mid-supply and the slicer has not decided when the strobe ends with ph2

@@ -152,15 +152,17 @@ mismatch moves apart (failure notes, section 15).
 
 The following table gives the loop at typical transistors inside the supply
 and temperature ranges, from the same run (loop and period benches).
-"Stopped" marks the point where the loop bench ends on a cycle in which the
-slicer has not decided, and "refused" one where a sample misses the DC map by
-more than the exponent's 30 mV pair check.
+"Fails" at 1.08 V 0 C means that after a supply ramp from 0 V every bit is the
+same value, while from its own start the loop bench stops on a slicer cycle
+left undecided; "stopped" marks the figures that the stopped bench does not
+give, and "refused" one where a sample misses the DC map by more than the
+exponent's 30 mV pair check.
 
 ============== ========= ======== =========== ========= ==========
 Supply, temp   Bad bits  Spread   Exponent    Residual  Aperiodic
                          (mV)     (nat/cycle) rms (mV)
 ============== ========= ======== =========== ========= ==========
-1.08 V, 0 C    stopped   stopped  stopped     stopped   yes
+1.08 V, 0 C    fails     fails    stopped     stopped   yes
 1.08 V, 27 C   **300**   **211**  0.624       10.3      yes
 1.08 V, 85 C   0         571      0.652       10.6      yes
 1.20 V, 0 C    0         747      0.692       10.8      yes
@@ -169,8 +171,9 @@ Supply, temp   Bad bits  Spread   Exponent    Residual  Aperiodic
 1.32 V, 85 C   0         615      0.737       10.5      yes
 ============== ========= ======== =========== ========= ==========
 
-At 1.08 V 0 C the bench stops at cycle 38, where hold1 lies 6.0 mV above
-mid-supply, with 0 bad bits and 446 mV up to there. At 1.08 V 27 C the orbit
+At 1.08 V 0 C the loop fails: after a supply ramp from 0 V every bit is the
+same value. From the loop bench's own start the bench stops at cycle 38, on a
+slicer cycle left undecided. At 1.08 V 27 C the orbit
 splits into one band and every bit is a one. The causes and the attempts are
 in the failure notes, section 21.
 
@@ -343,12 +346,13 @@ function                        300 bad bits at ss_cold, every bit the same valu
                                 from the loop bench's start); 0 at tt and ff_hot
 lyapunov, spread                -0.502 nat/cycle and 269 mV at ss_cold; met at tt and
                                 ff_hot
-function_range                  the loop bench stops at tt 1.08 V 0 C on an undecided
-                                slicer cycle; 0 bad bits at the other three ends
-lyapunov_range                  stopped at tt 1.08 V 0 C and refused at tt 1.32 V 0 C
-                                (30.7 mV sample); 0.652 and 0.737 at the 85 C ends
-spread_range                    stopped at tt 1.08 V 0 C (446 mV up to there); 571 to
-                                799 mV at the other three ends
+function_range                  the loop fails at tt 1.08 V 0 C, every bit the same value
+                                after a supply ramp; 0 bad bits at the other three ends
+lyapunov_range                  none at tt 1.08 V 0 C, where the loop fails, and refused
+                                at tt 1.32 V 0 C (30.7 mV sample); 0.652 and 0.737 at the
+                                85 C ends
+spread_range                    the loop fails at tt 1.08 V 0 C, every bit the same value
+                                after a supply ramp; 571 to 799 mV at the other three ends
 function_edges                  300 bad bits at tt 1.08 V 27 C, every bit a one; 0 at
                                 1.32 V 27 C
 startup_supply                  60 mV at ss_cold; met at tt and ff_hot

@@ -394,9 +394,9 @@ comes from the range rows at typical transistors.
      - Moderate
      - Partly fixed. On the extracted core at tt the loop meets its rows at
        1.2 V 0 C and 1.08 V 85 C and keeps its bits at every 1.32 V point,
-       but splits into one band at 1.08 V 27 C and stops on an undecided
-       slicer cycle at 1.08 V 0 C; those rows stand pending (failure notes,
-       section 21).
+       but splits into one band at 1.08 V 27 C and fails at 1.08 V 0 C,
+       where every bit is the same value after a supply ramp; those rows
+       stand pending (failure notes, section 21).
      - Range rows, ``make shmoo`` (tt at 1.08, 1.2 and 1.32 V).
    * - T5
      - M4 peaks at 4.28 uA at ff_hot.

@@ -1269,7 +1269,12 @@ Supply, temp   Bad bits  Ones   Spread   Exponent    Residual   Period
 
 At 1.08 V and 0 C the bench stops at cycle 38, where hold1 lies 6.0 mV above
 mid-supply and the slicer has not decided when the strobe ends with ph2
-rising. Up to there the bits are right. At 1.32 V and 0 C one sample misses
+rising. The loop itself fails there, not only its bench. The whole top level
+(the extracted core, the non-overlap generator and the VB ladder as
+schematics, code 3, the bit on a kit flip-flop), started by a supply ramp
+from 0 V with the clock after it, keeps hold1 above mid-supply in every
+counted cycle, so every bit is the same value; started from other held values
+the loop stays mostly on one side of mid-supply. At 1.32 V and 0 C one sample misses
 the DC map by 30.7 mV, so the exponent is refused. At 1.08 V and 27 C the
 orbit still splits, with the residual above the DC map's margin. Every point
 is aperiodic on the period bench.

@@ -2,7 +2,7 @@
 
 Texalo is a microwatt chaotic-map entropy source for IHP SG13G2 at 1.2 V. It delivers a raw random bit stream at 10 MS/s from two V-shaped map cells closed in a loop. Each cell is an M1 common-source stage with source resistor R1 and a load of M2, a PMOS in triode with its gate on vss, in series with the rhigh resistor R2. The specification's cell biases M2 at VB. Its gate is on vss instead, because with M2 at vb the falling branch could not settle on the drawn load (failure notes, section 15), and this departure stands open in `signoff/pending` (map_cell_m2_bias). M5, a mirror of about 7.7:1 fed from vb, caps M1's current, and a wide M3 source follower in parallel has its drain fed through an M4 PMOS limiter at vb, which caps the crossbar current near 3 uA. Each map output is held on a 25 fF cap_cmim capacitor through sg13_lv transmission gates driven by a non-overlapping two-phase generator. A StrongARM comparator slices hold1 against a replica of vref held in the same way, and a ladder of rhigh taps under a PMOS diode, with three select pins, sets vb.
 
-On the drawn core the loop is chaotic at the tt and ff_hot corners with 0 bad bits, and every row of the specification is met at both except the stretch row min_entropy, whose lowest estimate gives 0.159 and 0.289 bit per bit. At typical transistors over the supply and temperature ranges the loop is chaotic with 0 bad bits at 1.2 V 0 C, at 1.08 V 85 C and at every 1.32 V point, and aperiodic at all seven points that are checked. At 1.08 V 27 C its orbit splits into one band and every bit is a one (300 bad bits, 211 mV). At 1.08 V 0 C the loop bench stops at a cycle where the slicer has not decided a sample 6 mV above mid-supply, and at 1.32 V 0 C one sample misses the DC map by 30.7 mV, so no exponent is given there. The rows function_range, lyapunov_range, spread_range and function_edges therefore stand pending (failure notes, section 21). The loop is not chaotic at ss_cold, because there the follower's drop exceeds the width of the falling branch, so every bit at ss_cold is the same value (a zero from the loop bench's start). The IP is therefore not signed off.
+On the drawn core the loop is chaotic at the tt and ff_hot corners with 0 bad bits, and every row of the specification is met at both except the stretch row min_entropy, whose lowest estimate gives 0.159 and 0.289 bit per bit. At typical transistors over the supply and temperature ranges the loop is chaotic with 0 bad bits at 1.2 V 0 C, at 1.08 V 85 C and at every 1.32 V point, and aperiodic at all seven points that are checked. At 1.08 V 27 C its orbit splits into one band and every bit is a one (300 bad bits, 211 mV). At 1.08 V 0 C the loop fails: after a supply ramp from 0 V every bit is the same value, and from its own start the loop bench stops at a cycle where the slicer has not decided. At 1.32 V 0 C one sample misses the DC map by 30.7 mV, so no exponent is given there. The rows function_range, lyapunov_range, spread_range and function_edges therefore stand pending (failure notes, section 21). The loop is not chaotic at ss_cold, because there the follower's drop exceeds the width of the falling branch, so every bit at ss_cold is the same value (a zero from the loop bench's start). The IP is therefore not signed off.
 
 ## 1. Block diagram
 
@@ -63,13 +63,13 @@ The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G
 | health_hold, slack (ns) | 0 or more | 0.134 | | | stock flow | met |
 | core_spread, core alone (mV) | 400 or more | 711 | 294 | 535 | extracted | open |
 
-The following table gives the rows at typical transistors inside the supply and temperature ranges, from the same run. The first three are the specification's, the others the project's own (`signoff/texalo.toml`). "Stopped" marks the point where the loop bench ends on an undecided slicer cycle, and "refused" one where a sample misses the DC map by more than the exponent's 30 mV pair check.
+The following table gives the rows at typical transistors inside the supply and temperature ranges, from the same run. The first three are the specification's, the others the project's own (`signoff/texalo.toml`). "Fails" at 1.08 V 0 C means that after a supply ramp from 0 V every bit is the same value, while from its own start the loop bench stops on a slicer cycle left undecided; "stopped" marks the figure that the stopped bench does not give, and "refused" one where a sample misses the DC map by more than the exponent's 30 mV pair check.
 
 | Row | Limit | 1.08 V 0 C | 1.08 V 85 C | 1.32 V 0 C | 1.32 V 85 C | 1.08 V 27 C | 1.32 V 27 C | 1.2 V 0 C | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_range, bad bits | 0 | stopped | 0 | 0 | 0 | | | | open |
+| function_range, bad bits | 0 | fails | 0 | 0 | 0 | | | | open |
 | lyapunov_range (nat/cycle) | 0.05 or more | stopped | 0.652 | refused | 0.737 | | | | open |
-| spread_range (mV) | 400 or more | stopped | 571 | 799 | 615 | | | | open |
+| spread_range (mV) | 400 or more | fails | 571 | 799 | 615 | | | | open |
 | function_edges, bad bits | 0 | | | | | 300 | 0 | | open |
 | function_cold, bad bits | 0 | | | | | | | 0 | met |
 | aperiodic_ends, _edges, _cold | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met |

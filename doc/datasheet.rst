@@ -364,8 +364,9 @@ map gate at every point         code 3 passes at four of five points, none at ss
                                 no neighbour at tt, and passes in 8 of 10 mismatch
                                 samples at tt (section 5)
 loop residual                   10.8 mV rms at tt against 10 mV
-loop bench CPU time             736 to 761 s a corner in the CI run against 5 minutes, on
-                                a machine that took 557 s alone for the same iterations
+loop bench CPU time             736 to 761 s a corner in the CI run against 5 minutes, and
+                                244 to 251 s with the same iterations in the CI run on
+                                84ded13
 model design check              passes at tt and ff_hot, periodic at ss_cold
 min_entropy (stretch)           0.159 bit/bit at tt (collision), 0.289 at ff_hot
                                 (compression) and 0 at ss_cold (0.985 and 0.553 from the

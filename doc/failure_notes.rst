@@ -1169,7 +1169,9 @@ budget is therefore not met reliably and stays listed (loop_cpu).
 In the clean-clone CI run on 19d8c90 the same transients took 736 to 761 s
 with 386 to 394 thousand iterations, and the tt transient alone on the idle
 machine after that run took 557 s with 386 thousand, so the time per
-iteration varies by more than two times between sessions as well.
+iteration varies by more than two times between sessions as well. In the
+clean-clone CI run on 84ded13 they took 244 to 251 s with 380 to 394
+thousand iterations.
 
 21. Loop at the ends of the ranges at typical
 =============================================

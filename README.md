@@ -38,7 +38,7 @@ The default select code is 3 (sel0 = 1, sel1 = 1, sel2 = 0). The benches take it
 
 ## 2. Results
 
-The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI run on commit 19d8c90 (`bash .ci/run` in a fresh clone beside a copy of the shared folder, HOME empty, the lock check passing). Only SIGNOFF PASS is signed off.
+The latest sign-off verdict is SIGNOFF OPEN for both configurations (texalo and core), from the clean-clone CI runs on commits 19d8c90 and 84ded13 (`bash .ci/run` in a fresh clone beside a copy of the shared folder, HOME empty, the lock check passing), which gave the same figures except the loop bench's time. Only SIGNOFF PASS is signed off.
 
 The table below follows the datasheet ("Texalo chaotic-map entropy source, SG13G2", section 4), and its figures come from that run. chaos_core is the netlist that Magic extracts from the drawn core, while the non-overlap generator and the ladder are schematics with estimated wire loads. signoff labels these rows "schematic", because not every block in them has a layout. Rows not met are listed in `signoff/pending` with their reasons.
 
@@ -78,11 +78,11 @@ model_lyapunov at ss_cold is a regression of the triode-load cell (4765235). It 
 
 The loop bench also prints its residual against the DC map, 10.8 mV rms at tt, 10.4 mV at ss_cold and 9.4 mV at ff_hot, against a budget of 10 mV, and the least time from the slicer's decision to ph2 rising, 0.15, 0.08 and 0.70 ns. At ss_cold the loop stays on a 269 mV orbit with hold1 below mid-supply. Of the ten mismatch samples at tt, one settles into a period of 5. The map's chaotic windows at tt lie between narrow periodic ones, and the two cells' mismatch moves them apart (failure notes, section 15).
 
-The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. In the CI run its transient took 736, 746 and 761 s at tt, ss_cold and ff_hot (ngspice's elapsed time, 386 to 394 thousand Newton iterations, as in earlier runs that took 250 to 264 s), against a budget of 5 minutes, so the budget stays listed in `signoff/pending` (failure notes, section 20). Alone on the same machine after that run, the tt transient took 557 s.
+The loop bench is a command bench that runs a `.dc` of map_cell on its own ladder at the default code, then 321 cycles of the whole circuit on one ngspice thread. Its transient took 250, 244 and 251 s at tt, ss_cold and ff_hot in the CI run on 84ded13 (ngspice's elapsed time, 380 to 394 thousand Newton iterations), and 736, 746 and 761 s with the same iterations in the run on 19d8c90, against a budget of 5 minutes. The budget is not met reliably, so it stays listed in `signoff/pending` (failure notes, section 20).
 
 The map gate (`make gate`) judges the DC map of map_cell on its own ladder at every code at five points (the three corners, ff at 1.08 V 85 C and tt at 1.2 V 85 C), prints w, d and w - d with the verdict against the specification's limits beside its own, and runs a loaded step of the two-cell loop with the drawn core's wiring (`benches/core_loads.spice`) at each point. On 19d8c90 code 3 passes with its loaded step at four points (tt 0.572 nat/cycle, 726 mV, limiter 3.47 uA, step residual 6.8 mV rms), and both 5 mV shifts of the map pass at those four, but code 3 passes in only 8 of 10 mismatch samples at tt. It fails at ss_cold (w - d -0.076 V), where no code passes, and has no passing neighbour at tt. The attempts behind the cell, and the chaos map over process, supply and temperature (`make shmoo`, every ff point, ten of twelve tt points and five of twelve ss points pass), are in the failure notes, sections 15, 16 and 21. The DC transfer of map_cell at code 3 is plotted in `doc/map_code3.png` (`doc/plot_map.py`), the DC maps and the model's bifurcation over the code in `doc/map_codes.png` and `doc/bifurcation.png` (`make bifurcation`), and the chaos map in `doc/shmoo.png`.
 
-The CI run on f48c968 took 17 min 32 s of wall time and 5590 s (93 min) of CPU time on 8 cores.
+The CI run on 84ded13 took 20 min 4 s of wall time and 7758 s (129 min) of CPU time on 8 cores.
 
 ## 3. Layout
 
